@@ -1,0 +1,8 @@
+* model card whose nf cannot be evaluated
+.subckt sky130_fd_pr__pnp_05v5_W3p40L3p40 c b e mult=1
+.param dknfpp5x = 1.0009
+Q1 c b e c testmodel
+.model testmodel pnp level = 1
++ is = 7.1e-18
++ nf = '(1.000+dknfpp5x'
+.ends sky130_fd_pr__pnp_05v5_W3p40L3p40

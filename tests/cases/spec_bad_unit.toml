@@ -1,0 +1,5 @@
+name = "og_vref"
+kit = "sky130"
+
+[pnp]
+units = ["w3p40", "w1p00"]

@@ -1,0 +1,5 @@
+name = "og_vref"
+kit = "nokit"
+
+[pnp]
+units = ["w3p40"]

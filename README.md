@@ -1,0 +1,46 @@
+# Ourgauge
+
+Ourgauge sizes a voltage-mode bandgap core and a rail-to-rail class-AB buffer on SKY130 at 3.3 V
+from a short specification, writes their xschem schematics and ngspice benches, draws the layout and
+hands the result to sign-off. The deliverable is the block og_vref (pins VDD, VSS and VOUT). At
+present the 8:1 PNP arrays og_pnp8_w3p40 and og_pnp8_w0p68 are built; every cell, row and fault not
+yet built stands in signoff/pending.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| `make` | builds every view from source on specs/sky130_3v3.toml: schematics, netlists, benches and GDS under build/ |
+| `make test` | runs the tests (pytest), then `signoff run signoff/og_vref.toml` |
+
+`make design` copies the generated schematics and benches into design/, where they are committed.
+Sign-off compares the committed copies with the ones just built.
+
+## Tools
+
+The project needs these on the PATH, with the SKY130 kit under `PDK_ROOT` (default /opt/pdk):
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches on extracted netlists at every corner |
+| Magic | draws each device with the kit's generator |
+| KLayout (Python module `klayout`) | places and wires the cells |
+| xschem | netlists the schematics |
+| ngspice | runs the benches |
+| Python 3.11 with pytest | the package and its tests |
+
+Only a run of `signoff run signoff/og_vref.toml` whose last line is `SIGNOFF PASS` is signed off. A
+last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, so the block
+is not signed off yet.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| ourgauge/ | the package, run as `python3 -m ourgauge` |
+| ourgauge/layout/ | Magic script for the devices and klayout.db placement and wiring |
+| specs/ | specifications; sky130_3v3.toml is the default |
+| design/ | generated schematics and benches, each naming its generator |
+| signoff/ | og_vref.toml, the copied limits and the pending list |
+| tests/ | pytest tests, with inputs written here in tests/cases/ |
+| doc/ | design review table |
