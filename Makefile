@@ -15,12 +15,16 @@ DEVICES = $(UNITS:%=$(GDS)/devices/og_dev_%.gds)
 ARRAYS = $(UNITS:%=$(GDS)/og_pnp8_%.gds)
 SOURCES = $(wildcard ourgauge/*.py)
 
-.PHONY: all test design clean
+.PHONY: all test design centroid clean
 
-all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS)
+all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS) $(DESIGN)/pnp_tt.tsv centroid
 
-# schematics and benches
-$(SCHEMATICS) $(DESIGN)/benches/og_pnp8.sp &: $(SPEC) $(SOURCES)
+# kit table from the kit's own cards
+$(DESIGN)/pnp_tt.tsv: ourgauge/kit.py ourgauge/ngspice.py
+	$(PYTHON) -m ourgauge.kit table $@
+
+# schematics, benches and hand figures
+$(SCHEMATICS) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json &: $(SPEC) $(SOURCES) ourgauge/data/pnp_tt.tsv
 	$(PYTHON) -m ourgauge build $(SPEC) --out $(DESIGN)
 
 $(NETLISTS) &: $(SCHEMATICS) ourgauge/schematic.py
@@ -34,11 +38,15 @@ $(DEVICES) &: ourgauge/layout/devices.tcl
 $(GDS)/og_pnp8_%.gds: $(GDS)/devices/og_dev_%.gds ourgauge/layout/pnp8.py ourgauge/kit.py
 	$(PYTHON) -m ourgauge.layout.pnp8 $* $< $@
 
+centroid: $(ARRAYS)
+	$(PYTHON) -m ourgauge.layout.centroid $(ARRAYS)
+
 # committed copies of the generated views
-design: $(SCHEMATICS) $(DESIGN)/benches/og_pnp8.sp
+design: $(SCHEMATICS) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/pnp_tt.tsv
 	mkdir -p design/benches
-	cp $(SCHEMATICS) design/
+	cp $(SCHEMATICS) $(DESIGN)/og_pnp8.json design/
 	cp $(DESIGN)/benches/og_pnp8.sp design/benches/
+	cp $(DESIGN)/pnp_tt.tsv ourgauge/data/pnp_tt.tsv
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,8 @@ read the requirements and the plan, each looking for one kind of failure, and ev
 with kit simulations or hand calculation and fixed in the plan. No limit was eased. Each finding is
 tracked by the test, signoff row or run that covers it, or by the step in the architecture's order of
 work that will build that cover. At present og_pnp8 is the only cell built, in both units
-(og_pnp8_w3p40 and og_pnp8_w0p68), with its xschem schematics, its layout and the project rows
-ptat_ratio and dvbe_sigma. A row stands in the pending list while its item fails.
+(og_pnp8_w3p40 and og_pnp8_w0p68), with its xschem schematics, its layout, the centroid check and
+the project rows ptat_ratio and dvbe_sigma. A row stands in the pending list while its item fails.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -25,7 +25,9 @@ ptat_ratio and dvbe_sigma. A row stands in the pending list while its item fails
      - serious
      - The tool solves I(T) = ΔVBE/R1(T) and picks R2/R1 by the smallest box drift (the architecture,
        section Core).
-     - Step 2, with the tool test of R2/R1 and drift against an ideal-loop sweep and the core_drift row.
+     - The slope of VEB at PTAT bias, which the ratio rests on, is tested against an ngspice sweep
+       (hand figures, within 0.05 mV/K). Step 2 adds the tool test of R2/R1 and drift against an
+       ideal-loop sweep and the core_drift row.
    * - 2
      - A single-stage amplifier drove the source gates from an output referred to VSS.
      - The core gives 28.0 to 31.0 dB of PSRR at 1 kHz and drifts 76 to 135 ppm/K.
@@ -55,8 +57,9 @@ ptat_ratio and dvbe_sigma. A row stands in the pending list while its item fails
      - serious
      - The ratio is judged on ΔVBE/(nF VT ln 8) at each corner's current, with nominal windows of 120 nA
        to 6.4 µA (W3p40) and 120 nA to 0.64 µA (W0p68).
-     - The ptat_ratio row now, for both units at both ends of each derated window at every corner. The
-       tool's window test follows in a later step.
+     - The ptat_ratio row, for both units at both ends of each derated window at every corner, and
+       the tool's window test (W0p68 rejected at 0.7 µA and accepted at 0.6 µA, W3p40 rejected at
+       6.5 µA and accepted at 6.3 µA, both rejected at 110 nA).
    * - 6
      - The start-up row passed a core that never starts.
      - A zero-current core settles at VREF = −1.1 nV, which lies within 1 % of its own final value.

@@ -1,44 +1,73 @@
 import argparse
+import json
 import sys
-import tomllib
 from pathlib import Path
 
-from ourgauge import benches, kit, schematic
+from ourgauge import benches, bipolar, kit, schematic, spec
+
+CURRENT = 1e-6
 
 
-def read_spec(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"ourgauge: no specification at {path}")
-    try:
-        spec = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SystemExit(f"ourgauge: {path} is not valid TOML: {error}") from None
-    if spec.get("kit") != "sky130":
-        raise SystemExit(f"ourgauge: {path}: kit = {spec.get('kit')!r}, and only sky130 is supported")
-    units = spec.get("pnp", {}).get("units")
-    if not units or not set(units) <= set(kit.UNITS):
-        raise SystemExit(f"ourgauge: {path}: pnp.units = {units!r}, expected some of {', '.join(kit.UNITS)}")
-    return spec
+def pnp_figures(units, celsius=27):
+    """Hand figures of each unit at 1 uA, as the main job prints and records them."""
+    found = {}
+    for unit in units:
+        low, high = bipolar.window(unit)
+        derate_low, derate_high = kit.DERATE
+        found[unit] = {
+            "veb_v": bipolar.veb(unit, CURRENT, celsius),
+            "slope_constant_v_per_k": bipolar.slope_constant(unit, CURRENT, celsius),
+            "slope_fit_v_per_k": bipolar.slope_fit(unit, CURRENT),
+            "slope_ptat_v_per_k": bipolar.slope_ptat(unit, CURRENT),
+            "beta": bipolar.beta(unit, CURRENT, celsius),
+            "dvbe_v": bipolar.dvbe(unit, CURRENT, celsius),
+            "dvbe_eq28_2_v": bipolar.dvbe_eq28_2(unit, CURRENT, celsius),
+            "sigma_is": bipolar.sigma_is(unit),
+            "sigma_dvbe_v": bipolar.sigma_dvbe(unit, celsius),
+            "window_a": [low, high],
+            "derated_window_a": [derate_low * low, derate_high * high],
+        }
+    return {unit: {key: [float(f"{each:.6g}") for each in value] if isinstance(value, list) else float(f"{value:.6g}")
+                   for key, value in figures.items()} for unit, figures in found.items()}
+
+
+def show(figures):
+    rows = [f"{'unit':6} {'VEB/V':>8} {'dVEB/dT mV/K':>13} {'fit':>7} {'PTAT':>7} {'dVBE/mV':>8} {'sigma/mV':>9} {'window/uA':>14}"]
+    for unit, each in figures.items():
+        low, high = each["window_a"]
+        rows.append(f"{unit:6} {each['veb_v']:8.4f} {each['slope_constant_v_per_k'] * 1e3:13.3f} "
+                    f"{each['slope_fit_v_per_k'] * 1e3:7.3f} {each['slope_ptat_v_per_k'] * 1e3:7.3f} "
+                    f"{each['dvbe_v'] * 1e3:8.2f} {each['sigma_dvbe_v'] * 1e3:9.4f} {low * 1e6:6.3g} to {high * 1e6:4.3g}")
+    return "\n".join(rows)
 
 
 def build(args):
-    read_spec(args.spec)
+    try:
+        chosen = spec.read(args.spec)
+    except spec.SpecError as error:
+        raise SystemExit(f"ourgauge: {error}") from None
     out = Path(args.out)
     written = schematic.write(out)
     try:
         written += benches.write(out / "benches")
+        figures = pnp_figures(chosen.units)
     except kit.KitError as error:
         raise SystemExit(f"ourgauge: {error}") from None
+    record = out / "og_pnp8.json"
+    record.write_text(json.dumps({"generated_by": "python3 -m ourgauge build " + Path(args.spec).as_posix(),
+                                  "current_a": CURRENT, "temp_c": 27, "units": figures}, indent=2) + "\n")
+    written.append(record)
     for path in written:
         print(f"wrote {path}")
+    print(f"og_pnp8 units at {CURRENT * 1e6:g} uA and 27 C")
+    print(show(figures))
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ourgauge")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="write the schematics and benches of a specification")
+    command = commands.add_parser("build", help="write the schematics, benches and hand figures of a specification")
     command.add_argument("spec")
     command.add_argument("--out", default="build/design")
     command.set_defaults(run=build)

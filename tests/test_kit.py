@@ -40,3 +40,44 @@ def test_missing_kit_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="PDK_ROOT"):
         kit.ideality(W3P40)
+
+
+def test_mismatch_terms_from_the_card():
+    # 0.13 and 0.45 times the W0p68 switches of 1.662 % and 5.537 %
+    assert kit.mismatch(W3P40) == pytest.approx({"sigma_is": 0.13 * 0.01662, "sigma_bf": 0.45 * 0.05537})
+    assert kit.mismatch(W0P68) == pytest.approx({"sigma_is": 0.01662, "sigma_bf": 0.05537})
+
+
+def test_mismatch_needs_its_terms():
+    with pytest.raises(kit.KitError, match="no mm_is term"):
+        kit.mismatch(W3P40, CASES / "bjt_no_nf.spice")
+
+
+def test_committed_table_reads():
+    table = kit.read_table()
+    assert table["w3p40"]["nf"] == pytest.approx(1.0009)
+    assert table["w0p68"]["re"] == pytest.approx(219)
+    assert table["w3p40"]["tnom"] == 30
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("unit\tis", "unit\tiss"), "header"),
+    (lambda text: text.replace("1.0009", "one"), "not a number"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("w0p68")), "no row for w0p68"),
+    (lambda text: text.replace("w0p68\t", "w0p68\t1\t"), "row 3"),
+    (lambda text: "", "header"),
+])
+def test_bad_tables_stop(tmp_path, change, words):
+    path = tmp_path / "pnp_tt.tsv"
+    path.write_text(change(kit.TABLE.read_text()))
+    with pytest.raises(kit.KitError, match=words):
+        kit.read_table(path)
+
+
+def test_missing_table_stops(tmp_path):
+    with pytest.raises(kit.KitError, match="no kit table"):
+        kit.read_table(tmp_path / "pnp_tt.tsv")
+
+
+def test_table_from_ngspice_equals_the_committed_one():
+    assert kit.table() == kit.TABLE.read_text()

@@ -8,9 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
-def test_build_writes_the_committed_views(tmp_path):
-    assert cli.main(["build", str(ROOT / "specs/sky130_3v3.toml"), "--out", str(tmp_path)]) == 0
-    for name in ("og_pnp8_w3p40.sch", "og_pnp8_w0p68.sch", "benches/og_pnp8.sp"):
+def test_build_writes_the_committed_views(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["build", "specs/sky130_3v3.toml", "--out", str(tmp_path)]) == 0
+    for name in ("og_pnp8_w3p40.sch", "og_pnp8_w0p68.sch", "benches/og_pnp8.sp", "og_pnp8.json"):
         assert (tmp_path / name).read_text() == (ROOT / "design" / name).read_text()
 
 

@@ -10,11 +10,20 @@ yet built stands in signoff/pending.
 
 | Command | Result |
 |---|---|
-| `make` | builds every view from source on specs/sky130_3v3.toml: schematics, netlists, benches and GDS under build/ |
+| `make` | builds every view from source on specs/sky130_3v3.toml: schematics, netlists, benches, the kit table and GDS under build/, prints the hand figures of each PNP unit and runs the centroid check on the arrays |
 | `make test` | runs the tests (pytest), then `signoff run signoff/og_vref.toml` |
 
-`make design` copies the generated schematics and benches into design/, where they are committed.
-Sign-off compares the committed copies with the ones just built.
+`make design` copies the generated schematics, benches and hand figures (design/og_pnp8.json) into
+design/ and the kit table into ourgauge/data/, where they are committed. Sign-off compares the
+committed copies with the ones just built.
+
+| Module | Command | Work |
+|---|---|---|
+| ourgauge.spec | | reads and checks the specification |
+| ourgauge.kit | `python3 -m ourgauge.kit table FILE` | the PNP cards as ngspice evaluates them, with their mismatch terms |
+| ourgauge.bipolar | | VEB, beta, dVBE and its sigma, the slopes of VEB and the current window of each unit |
+| ourgauge.layout.pnp8 | `python3 -m ourgauge.layout.pnp8 UNIT DEVICE_GDS OUT_GDS` | places and wires an 8:1 array |
+| ourgauge.layout.centroid | `python3 -m ourgauge.layout.centroid GDS ...` | fails unless Q1 lies on the centroid of Q2 within 0.01 um and every Q2 unit is its neighbour |
 
 ## Tools
 
@@ -42,5 +51,5 @@ is not signed off yet.
 | specs/ | specifications; sky130_3v3.toml is the default |
 | design/ | generated schematics and benches, each naming its generator |
 | signoff/ | og_vref.toml, the copied limits and the pending list |
-| tests/ | pytest tests, with inputs written here in tests/cases/ |
+| tests/ | pytest tests, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design review table |
