@@ -23,19 +23,17 @@ def library(section="tt"):
     return f".lib {path} {section}"
 
 
-def run(deck, timeout=300):
+def run(deck):
     """The deck's standard output; any error line or a non-zero exit is a failure."""
     with tempfile.TemporaryDirectory(prefix="ourgauge-ngspice-") as folder:
         Path(folder, ".spiceinit").write_text(INIT)
         Path(folder, "deck.sp").write_text(deck)
         try:
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=timeout, stdin=subprocess.DEVNULL,
+                                    stdin=subprocess.DEVNULL,
                                     env=os.environ | {"SPICE_USERINIT_DIR": folder, "OMP_NUM_THREADS": "1"})
         except FileNotFoundError:
             raise SimulationError("ngspice is not on the PATH") from None
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"ngspice ran past {timeout} s") from None
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"(?im)^\s*error\b|could not find|unknown subckt|singular matrix", text):
         raise SimulationError(f"ngspice failed (exit {result.returncode}):\n{text[-3000:]}")

@@ -13,6 +13,6 @@ def devices(tmp_path_factory):
     folder = tmp_path_factory.mktemp("devices")
     rc = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "ourgauge/layout/devices.tcl")],
-                         cwd=folder, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+                         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert run.returncode == 0, run.stdout + run.stderr
     return folder

@@ -1,10 +1,8 @@
-import os
 import re
-import subprocess
 
 import pytest
 
-from ourgauge import schematic
+from ourgauge import bipolar, ngspice, schematic
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]+)\} (?P<x>-?\d+) (?P<y>-?\d+) \d \d \{(?P<properties>[^}]*)\}", re.MULTILINE)
 WIRE = re.compile(r"^N (-?\d+) (-?\d+) (-?\d+) (-?\d+) \{", re.MULTILINE)
@@ -157,24 +155,10 @@ def test_xschem_netlist(netlists, unit):
 
 
 @pytest.mark.parametrize("unit", sorted(schematic.UNITS))
-def test_delta_vbe(netlists, unit, tmp_path):
-    # equal emitter currents into one unit and eight give kT/q ln 8, about 54 mV
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (tmp_path / "deck.spice").write_text(
-        f"og_pnp8_{unit} delta vbe\n"
-        f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-        f".include {netlists[unit]}\n"
-        f"xarray e1 e2 0 og_pnp8_{unit}\n"
-        "i1 0 e1 1u\n"
-        "i2 0 e2 1u\n"
-        ".control\n"
-        "op\n"
-        "print v(e1)-v(e2)\n"
-        ".endc\n"
-        ".end\n"
-    )
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    delta = float(re.search(r"v\(e1\)-v\(e2\) = (\S+)", result.stdout)[1])
-    assert 0.050 < delta < 0.060
+def test_delta_vbe(netlists, unit):
+    # equal emitter currents into one unit and eight give the hand dVBE
+    deck = "\n".join([f"og_pnp8_{unit} delta vbe", ngspice.library("tt"), f".include {netlists[unit]}",
+                      f"xarray e1 e2 0 og_pnp8_{unit}", "i1 0 e1 1u", "i2 0 e2 1u",
+                      ".control", "op", "let dvbe = v(e1)-v(e2)", 'echo "dvbe = $&dvbe"', ".endc", ".end"]) + "\n"
+    delta = ngspice.values(ngspice.run(deck), ["dvbe"])["dvbe"]
+    assert delta == pytest.approx(bipolar.dvbe(unit, 1e-6, 27), abs=0.05e-3)

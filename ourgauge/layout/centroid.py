@@ -10,12 +10,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ourgauge.layout import DBU, read_gds
+
 EMITTER = (65, 20)
 MET1_LABEL = (68, 5)
-DBU = 0.001
 LIMIT = 10
 Q2_UNITS = 8
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class CentroidError(Exception):
@@ -47,19 +47,7 @@ class Emitter:
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CentroidError(f"{path}: no such gds")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise CentroidError(f"{path}: not a gds stream file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"{path}: can't be read: {error}") from error
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise CentroidError(f"{path}: database unit {layout.dbu:g} um, expected {DBU:g}")
+    layout = read_gds(path, CentroidError)
     tops = list(layout.top_cells())
     if len(tops) != 1:
         names = ", ".join(sorted(cell.name for cell in tops)) or "none"

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ourgauge.kit import UNITS
+from ourgauge.layout import read_gds
 
 LI, LI_LABEL, LI_PIN = (67, 20), (67, 5), (67, 16)
 MET1, MET1_LABEL = (68, 20), (68, 5)
@@ -120,15 +121,7 @@ def label(cell, layout, text_layer, pin_layer, text, box):
 def build(unit_name, device_gds, output, roles=ROLES):
     if unit_name not in UNITS:
         raise LayoutError(f"unknown unit {unit_name}; the units are {', '.join(UNITS)}")
-    if not Path(device_gds).is_file():
-        raise LayoutError(f"no device gds at {device_gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(device_gds))
-    except RuntimeError as error:
-        raise LayoutError(f"{device_gds} can't be read: {error}") from error
-    if layout.dbu != 0.001:
-        raise LayoutError(f"{device_gds}: database unit {layout.dbu}, expected 0.001")
+    layout = read_gds(device_gds, LayoutError)
     unit = read_unit(layout, UNITS[unit_name].kit_cell)
     top = layout.create_cell(f"og_pnp8_{unit_name}")
     wire = 1000 if unit.emitter_metal.width() > 2000 else 600
