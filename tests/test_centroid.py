@@ -202,3 +202,15 @@ def test_wrong_unit_counts_fail(tmp_path, order, roles, words):
     result = centroid.check(_write(tmp_path / "count.gds", order, roles))
     assert not result.passed
     assert result.message == f"og_grid: {words}"
+
+
+def test_emitters_with_one_centre_fail(tmp_path):
+    path = _write(tmp_path / "ring.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    ring = db.Region(db.Box(-4000, -4000, 4000, 4000)) - db.Region(db.Box(-3000, -3000, 3000, 3000))
+    layout.top_cell().shapes(layout.layer(*centroid.EMITTER)).insert(ring)
+    layout.write(str(path))
+    result = centroid.check(path)
+    assert not result.passed
+    assert result.message == "og_grid: two emitters share the centre (0.000, 0.000) um"

@@ -216,3 +216,17 @@ def test_bad_files_fail(case, words):
 
 def test_single_unit_passes(tmp_path):
     assert spec.read(write(tmp_path, {"pnp.units": ["w0p68"]})).units == ("w0p68",)
+
+
+def test_default_limits_equal_the_locked_ones():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/og_vref.limits.toml").read_text())["spec"]}
+    figures = spec.read(DEFAULT)
+    assert rows["drift"]["max"] == figures.drift_ppm_per_k
+    assert rows["sigma"]["max"] == pytest.approx(figures.sigma_v * 1e3)
+    assert rows["sigma"]["samples"] == figures.samples
+    assert rows["current"]["max"] == pytest.approx(figures.current_a * 1e6)
+    assert rows["swing_low"]["max"] == figures.swing_low_v
+    assert rows["swing_high"]["min"] == figures.swing_high_v
+    assert rows["psrr"]["min"] == figures.psrr_db
+    assert rows["area"]["max"] == figures.area_um2
+    assert rows["area_stretch"]["max"] == figures.area_stretch_um2

@@ -91,11 +91,10 @@ def _label(layout, top, emitters):
 
 def _pitch(top, emitters):
     # squared, in dbu, so the tolerances below compare exactly
-    square, first = min(((a.x - b.x) ** 2 + (a.y - b.y) ** 2, index)
-                        for index, (a, b) in enumerate(itertools.combinations(emitters, 2)))
+    square, _, near = min(((a.x - b.x) ** 2 + (a.y - b.y) ** 2, index, a)
+                          for index, (a, b) in enumerate(itertools.combinations(emitters, 2)))
     if square == 0:
-        shared = next(itertools.islice(itertools.combinations(emitters, 2), first, None))[0]
-        raise CentroidError(f"{top.name}: two emitters share the centre {shared.where()}")
+        raise CentroidError(f"{top.name}: two emitters share the centre {near.where()}")
     return square
 
 
