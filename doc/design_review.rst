@@ -1,151 +1,190 @@
 Design review
 =============
 
-The plan for og_vref (the architecture) was reviewed once before any cell was built. Three reviewers
-read the requirements and the plan, each looking for one kind of failure, and every finding was shown
-with kit simulations or hand calculation and fixed in the plan. No limit was eased. Each finding is
-tracked by the test, signoff row or run that covers it, or by the step in the architecture's order of
-work that will build that cover. At present og_pnp8 is the only cell built, in both units
-(og_pnp8_w3p40 and og_pnp8_w0p68), with its xschem schematics, its layout, the centroid check and
-the project rows ptat_ratio and dvbe_sigma. A row stands in the pending list while its item fails.
+The plan for og_vref (the architecture) was read several times before and while og_pnp8 was built,
+each time for one kind of failure: ordinary operation, limits and mode changes, budgets, and then the
+changed plan as a whole. Every case below names the circuit or check that fails, how serious the
+failure is, what was changed, and the test, signoff row or run that covers it. No limit was eased.
+Where the part concerned is not built yet, the cover is the step of the architecture's order of work
+that builds it, and the case stands in signoff/pending through that part's row. At present og_pnp8
+is the only cell built, in both units (og_pnp8_w3p40 and og_pnp8_w0p68).
 
-.. list-table:: Findings of the design review
+Cases 1 to 8 come from the first reading, 9 to 12 from the second, 13 and 14 from the landing of
+og_pnp8, and 15 to 17 from the reading of the changed plan. Cases 9 to 12 were raised from the plan
+alone and have not been simulated here.
+
+.. list-table:: Cases of the design review
    :header-rows: 1
-   :widths: 3 17 22 8 24 26
+   :widths: 3 30 8 30 29
 
    * - No.
-     - Finding
      - Failing case
      - Severity
-     - Fix
+     - Fix, or the reason for none
      - Covered by
    * - 1
-     - R2/R1 was taken from the VEB slope at a constant current.
-     - At R2/R1 = 10.7 an ideal-loop core drifts 81 to 84 ppm/K at every corner.
+     - R2/R1 taken from the VEB slope at a constant current (10.7) makes an ideal-loop core drift
+       81 to 84 ppm/K at every corner.
      - serious
-     - The tool solves I(T) = ΔVBE/R1(T) and picks R2/R1 by the smallest box drift (the architecture,
-       section Core).
-     - The slope of VEB at PTAT bias, which the ratio rests on, is tested against an ngspice sweep
-       (hand figures, within 0.05 mV/K). Step 2 adds the tool test of R2/R1 and drift against an
-       ideal-loop sweep and the core_drift row.
+     - The tool solves I(T) = ΔVBE/R1(T) and picks R2/R1 by the smallest box drift.
+     - The slope of VEB at PTAT bias against an ngspice sweep (hand-figure tests, within
+       0.05 mV/K). Step 2 adds the tool test of R2/R1 and drift against an ideal-loop sweep and the
+       core_drift row.
    * - 2
-     - A single-stage amplifier drove the source gates from an output referred to VSS.
-     - The core gives 28.0 to 31.0 dB of PSRR at 1 kHz and drifts 76 to 135 ppm/K.
+     - A single-stage amplifier that drives the source gates from an output referred to VSS gives
+       28.0 to 31.0 dB of PSRR at 1 kHz and drifts 76 to 135 ppm/K.
      - serious
-     - The gates are driven from VDD's side through a PMOS master, the loop gain is at least 80 dB and
-       each block has 57 dB of PSRR.
-     - Step 2, with the core_psrr and core_balance rows and the loop-gain bench.
+     - The gates are driven from VDD's side through a PMOS master, the loop gain is at least 80 dB
+       and each block has 57 dB of PSRR.
+     - Step 2: the core_psrr and core_balance rows and the loop-gain bench.
    * - 3
-     - The amplifier output cannot reach the source gates at ff and 125 °C.
-     - The output stops at 1.73 V, VA − VB is −24 mV and VREF is 1.489 V.
+     - The amplifier output cannot reach the source gates at ff and 125 °C. It stops at 1.73 V,
+       VA − VB is −24 mV and VREF is 1.489 V.
      - serious
-     - The drive of finding 2, and a headroom check of every stack at ff and 125 °C and at ss and −40 °C.
-     - Step 2, with the core_balance row at every corner and the tool's headroom test. The row is
-       also run at the corner crossings in step 5.
+     - The drive of case 2, and a headroom check of every stack at ff and 125 °C and at ss and
+       −40 °C.
+     - Step 2: the core_balance row at every corner and the tool's headroom test. Step 6 repeats the
+       row at the corner crossings.
    * - 4
-     - The sigma budget understated M2 and the current sources and left out the amplifier load.
-     - M2 moves VREF by −4.25 mV per +0.5 % (the plan had 1.5 mV), and the root sum is 8.0 to 8.9 mV
-       against a 7 mV target.
+     - M2 moves VREF by −4.25 mV per +0.5 % (the plan had 1.5 mV), and the root sum of the sigma
+       budget is 8.0 to 8.9 mV against a 7 mV target.
      - serious
-     - Every sensitivity comes from the loop equations, M2 is held to 0.2 % and the amplifier load stays
-       inside its 0.5 mV (the architecture, section Budgets).
-     - Step 2, with the sensitivity tests against perturbation runs and the per-part sigma benches, and
-       the sigma row in step 4.
+     - Every sensitivity comes from the loop equations, M2 is held to 0.2 % and the amplifier load
+       stays inside its 0.5 mV.
+     - Step 2: the sensitivity tests against perturbation runs and the core_sigma row. Step 5: the
+       sigma row.
    * - 5
-     - ptat_ratio rejected every W0p68 array and was checked at nominal current only.
-     - The W0p68 ratio ΔVBE/(VT ln 8) is 1.037 to 1.054 at 27 °C and 1.066 at ff and 125 °C.
+     - ptat_ratio rejects every W0p68 array. Its ratio ΔVBE/(VT ln 8) is 1.037 to 1.054 at 27 °C and
+       1.066 at ff and 125 °C, and the window was checked at nominal current only.
      - serious
-     - The ratio is judged on ΔVBE/(nF VT ln 8) at each corner's current, with nominal windows of 120 nA
-       to 6.4 µA (W3p40) and 120 nA to 0.64 µA (W0p68).
-     - The ptat_ratio row, for both units at both ends of each derated window at every corner, and
-       the tool's window test (W0p68 rejected at 0.7 µA and accepted at 0.6 µA, W3p40 rejected at
-       6.5 µA and accepted at 6.3 µA, both rejected at 110 nA).
+     - The ratio is judged on ΔVBE/(nF VT ln 8) at each corner's current, with nominal windows of
+       120 nA to 6.4 µA (W3p40) and 120 nA to 0.64 µA (W0p68).
+     - The ptat_ratio row for both units at both ends of each derated window at every corner, and
+       the window test (W0p68 rejected at 0.7 µA and accepted at 0.6 µA, W3p40 rejected at 6.5 µA
+       and accepted at 6.3 µA, both rejected at 110 nA).
    * - 6
-     - The start-up row passed a core that never starts.
-     - A zero-current core settles at VREF = −1.1 nV, which lies within 1 % of its own final value.
+     - A zero-current core settles at VREF = −1.1 nV, within 1 % of its own final value, so the
+       start-up row passes a core that never starts.
      - serious
-     - VOUT is judged against the same corner's operating point and 1.15 to 1.35 V, after a fast and a
-       slow ramp.
-     - Step 2, with the startup row and the no_startup fault.
+     - VOUT is judged against the same corner's operating point and 1.15 to 1.35 V, after a fast and
+       a slow ramp.
+     - Step 2: the startup row and the no_startup fault.
    * - 7
-     - The pending rule and the step order made CI fail in steps 2 and 3.
-     - seven_q2 was to land with og_core, two steps before the og_vref drift bench that it must fail.
+     - seven_q2 was to land with og_core, two steps before the og_vref drift bench that it must
+       fail, so CI fails in steps 2 and 3.
      - moderate
-     - A row stands while its item fails, seven_q2_core fails core_drift, and a project row is written
-       in the landing that meets it.
-     - The pending list now. Each project row is written in the landing that meets it.
+     - A row stands while its item fails, seven_q2_core fails core_drift, and a project row is
+       written in the landing that builds its bench.
+     - The pending list, whose runs end SIGNOFF OPEN while a row stands.
    * - 8
-     - ngspice drops the body temperature coefficient of res_xhigh_po.
-     - The kit's xhigh_po reads 147.3 kΩ at −40, 27 and 125 °C, while the card (−2.47e-3/K) and the
-       silicon fall by about 40 % from −40 to 125 °C.
+     - ngspice drops the body temperature coefficient of res_xhigh_po. The kit's xhigh_po reads
+       147.3 kΩ at −40, 27 and 125 °C, while its card (−2.47e-3/K) and the silicon fall by about 40 %.
      - serious
      - R1 and R2 are res_high_po, and xhigh_po is used only where its coefficient enters no figure.
-     - Step 2, with the core resistors on res_high_po and a tool test that rejects xhigh_po for R1 and
-       R2.
+     - Step 2: the core resistors and a tool test that refuses xhigh_po for R1 and R2.
+   * - 9
+     - buffer_pm was held with 10 kΩ and 20 pF only. With 20 pF alone the output stage's current
+       falls from about 123 µA to its 5 µA quiescent, and a loop that meets 50° loaded falls to
+       about 24°.
+     - serious
+     - buffer_pm is the worst of 10 kΩ with 20 pF, 20 pF alone and no load, with the input at VREF.
+     - Step 4: the buffer_pm row.
+   * - 10
+     - The R3 level shift turns 0.2 % of M2 mismatch into about 1 mV of amplifier offset, 12 mV at
+       VREF, and the area search would favour it.
+     - serious
+     - The option is removed. The error amplifier has a PMOS input pair only.
+     - Step 2: the sensitivity test of M2 and the core_sigma row.
+   * - 11
+     - The buffer's input pairs hand over inside the temperature range, so a mismatched die drifts up
+       to about 17 ppm/K more than the nominal one, and no row sees it.
+     - serious
+     - The buffer's offset drift is in the drift budget, and the drift_mc row holds 40 mismatch
+       samples, each swept over −40 to 125 °C.
+     - Step 5: the drift_mc row.
+   * - 12
+     - IBIAS had no type, direction or value, so core and buffer could each pass with incompatible
+       benches.
+     - serious
+     - IBIAS is k·I from a cascoded PMOS leg of og_core into an NMOS diode of og_buffer, and every
+       buffer bench takes it from an og_core instance.
+     - Step 2: the ibias row. Step 4: the buffer benches.
+   * - 13
+     - The hand σ(ΔVBE) of 0.0808 mV was the A_IS term alone, while the kit's Monte Carlo draws the
+       card's IS and BF terms, so their 14 % agreement compared two different models.
+     - moderate
+     - The tool gives two figures. The kit figure takes the card's IS and BF terms through the
+       level-1 model at each unit's own current and beta. The design figure takes the larger of the
+       card's IS term and A_IS = 1 %·µm, with the card's BF term in root sum. The design IS term
+       alone (Eq. 28.3) is compared with arrays on the mismatch-free models whose emitters carry a
+       drawn Gaussian offset.
+     - The hand-figure tests: the kit figure against 1000 arrays in one deck of the kit's mismatch
+       models, and the design IS term against 1000 arrays with emitter offsets, each within 6 %, for
+       both units.
+   * - 14
+     - The centroid check takes Q1 and Q2 from labels that the generator writes from the same table
+       as the wiring. With Q1's via2 array moved onto the Q2 unit below it (E1 shorted to E2, Q1
+       floating) it still reports Q1 0.000 µm from the centroid.
+     - moderate
+     - The check traces each emitter's net through the drawn layers and vias to the E1 and E2 pin
+       labels, and a dummy's emitter must sit on its own base.
+     - The centroid tests: the via2-moved array and an unstrapped dummy, both built from the
+       generated array in the test, fail the check.
+   * - 15
+     - The drift budget left out the tilt that core mismatch gives. With a 6.3 mV PTAT error (the
+       worst of 40 samples at 2.8 mV σ) an ideal loop at tt drifts 29.8 to 30.7 ppm/K, and the worst
+       die reaches 41 to 45 against 40.
+     - serious
+     - A tilt line in the budget (about 1.5 ppm/K per mV of PTAT error), the PTAT terms held to about
+       1.7 mV σ, core_drift ≤ 30 nominal and core_drift_mc ≤ 36 on 40 samples.
+     - Step 2: the core_drift_mc row and the tilt sensitivity tests. Step 5: the drift_mc row.
+   * - 16
+     - VREF sits in the NMOS pair's handover of the buffer (VGS at 1 µA is 0.891 V at −40 °C and
+       0.682 V at 125 °C), so the buffer's offset drift of 5 ppm/K would need 4200 µm² of input
+       devices against a 1500 µm² budget.
+     - serious
+     - VREF stays outside the handover at every corner and temperature, the tool checks the NMOS
+       edge at both extremes, and the buffer input area is budgeted at 4200 µm².
+     - Step 4: the tool's edge test. Step 5: drift_mc. Step 6: the crossings study.
+   * - 17
+     - The default design was quoted at two bias points. At 2 µA the current at ff and 125 °C is
+       about 42.6 µA, over the 40 µA limit.
+     - moderate
+     - One design point (1 µA) in every budget, and the tool predicts the current at ff and 125 °C
+       for every point it considers.
+     - Step 2: the tool's current prediction against the schematic's supply current at ff and
+       125 °C. Step 5: the current row.
 
-Second review
--------------
+σ(ΔVBE) of the arrays
+---------------------
 
-A second reading of the architecture and the specification raised four more cases. They come from
-reading the plan alone, and none of them has been simulated here. None of the parts
-concerned (og_buffer, the error amplifier of og_core and the IBIAS leg) is built yet.
+The kit figure is what the signoff Monte Carlo should reproduce. The design figure is what the
+sizing budgets. Both are at 1 µA per side and 27 °C and are recorded in design/og_pnp8.json.
 
-Buffer phase margin at light load
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+.. list-table:: σ(ΔVBE) of the 8:1 arrays, in mV
+   :header-rows: 1
 
-The buffer_pm row checks only the 10 kΩ and 20 pF load, which hides the least stable state. With
-10 kΩ to VSS at 1.23 V the output PMOS carries about 123 µA, and without the resistor it carries the
-5 µA quiescent current. Its gm then falls about 5 times by square law and more in weak inversion, and
-the output pole gm/20 pF falls with it. A two-pole loop that just meets 50° when loaded has its output
-pole at 0.91 of the unity-gain product. With 20 pF and no resistor the pole drops to 0.18 and the
-margin is about 24°. The current, drift and sigma rows are DC figures, so they pass even if the buffer
-rings. This case is serious.
+   * - Unit
+     - Kit figure
+     - Kit Monte Carlo
+     - Design IS term
+     - Offset Monte Carlo
+     - Design figure
+   * - W3p40
+     - 0.0727
+     - 0.0724
+     - 0.0808
+     - 0.0810
+     - 0.0930
+   * - W0p68
+     - 0.478
+     - 0.475
+     - 0.469
+     - 0.470
+     - 0.478
 
-The buffer must hold a phase margin of at least 50° with its input at the VREF level for three loads
-(10 kΩ to VSS with 20 pF, 20 pF alone, and no load), and buffer_pm gates the worst of them. The buffer
-is not built yet. It comes with its stability bench in step 3, and the buffer_pm row with the three
-loads is written in the landing that meets it. The case has not been simulated here.
-
-Level shift of the error amplifier
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The option of equal resistors R3 above nodes A and B turns current-source mismatch into amplifier
-offset. An NMOS pair needs about 1.2 V at its inputs and VEB is 0.68 V, so I·R3 is about 0.5 V. With M2
-0.2 % above M1 (the budget's one sigma) the two R3 drops differ by 1 mV, which acts as amplifier
-offset and moves VREF by 10.6 mV. The sensitivity to M2 becomes about 61 mV/% instead of 8.5, which
-gives 12 mV from M2 alone and about 14 mV in total against the sigma limit of 10 mV. This case is
-serious, because the area search would favour the smaller NMOS pair.
-
-The R3 option is removed from the search, and the error amplifier keeps its PMOS input pair. The
-amplifier is not built yet. It comes with og_core in step 2, where the sensitivity tests against
-perturbation runs and the per-part sigma benches cover it, and the sigma row covers og_vref in step 4.
-The case has not been simulated here.
-
-Handover of the buffer input pairs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The buffer's input pairs hand over inside the temperature range, so their mismatch adds a drift that
-no row sees. At −40 °C the NMOS threshold is about 0.1 V higher and the NMOS pair loses its tail
-current near VREF = 1.23 V, while at 125 °C it is fully on. With offsets of +4 mV on the PMOS pair and
-−3 mV on the NMOS pair, the buffer's offset moves from 4 mV cold to 0.5 mV hot. That is 3.5 mV, or
-17 ppm/K over 165 K, which takes the budgeted 33 ppm/K to 50 against the limit of 40. The drift row
-runs without mismatch and the sigma row at 27 °C only. This case is serious.
-
-A project row must hold the drift of og_vref at or below 40 ppm/K on fixed-seed mismatch samples, each
-swept over −40 to 125 °C, and the tool's drift budget must carry the buffer's offset drift. Sizing the
-buffer so that one pair alone carries VREF at every temperature and corner removes the term at its
-source. Neither cell concerned is built yet. og_buffer comes in step 3, and the new row is written with
-og_vref in the step 4 landing that meets it. The case has not been simulated here.
-
-Definition of IBIAS
-~~~~~~~~~~~~~~~~~~~
-
-IBIAS is a pin of both og_core and og_buffer, but the plan gives it no type, direction or value.
-Either cell can therefore be signed off with a bias that the other does not deliver, and the core's
-current moves from 0.675 to 1.56 times nominal over the corners. This case is moderate.
-
-IBIAS is a stated multiple of I, sourced by a cascoded PMOS leg in og_core into an NMOS diode in
-og_buffer, and the leg is counted in the current budget. The buffer benches are driven with each
-corner's core current (0.675 to 1.56 times nominal), and swing and buffer_pm are repeated on og_vref.
-The leg is not built yet. It comes with og_core in step 2, the buffer benches with og_buffer in
-step 3, and the swing and buffer_pm runs on og_vref in step 4. The case has not been simulated here.
+Each Monte Carlo column is one deck of 1000 arrays at seed 7, from the hand-figure tests. A study of
+400 separate seeds (1 to 400) of a one-array W3p40 deck on the kit's mismatch models gave 0.0763 mV, 5 % above
+the one-deck figure. The standard error of a sigma from 400 samples is 3.5 % and from 1000 samples
+2.2 %, so the two agree within their scatter, and the test uses the one-deck form, which runs in one
+ngspice process. The study was run once outside CI and is not repeated there.

@@ -23,7 +23,9 @@ def pnp_figures(units, celsius=27):
             "dvbe_v": bipolar.dvbe(unit, CURRENT, celsius),
             "dvbe_eq28_2_v": bipolar.dvbe_eq28_2(unit, CURRENT, celsius),
             "sigma_is": bipolar.sigma_is(unit),
-            "sigma_dvbe_v": bipolar.sigma_dvbe(unit, celsius),
+            "sigma_dvbe_is_v": bipolar.sigma_dvbe(unit, celsius),
+            "sigma_dvbe_kit_v": bipolar.sigma_dvbe_kit(unit, CURRENT, celsius),
+            "sigma_dvbe_design_v": bipolar.sigma_dvbe_design(unit, CURRENT, celsius),
             "window_a": [low, high],
             "derated_window_a": [derate_low * low, derate_high * high],
         }
@@ -32,12 +34,12 @@ def pnp_figures(units, celsius=27):
 
 
 def show(figures):
-    rows = [f"{'unit':6} {'VEB/V':>8} {'dVEB/dT mV/K':>13} {'fit':>7} {'PTAT':>7} {'dVBE/mV':>8} {'sigma/mV':>9} {'window/uA':>14}"]
+    rows = [f"{'unit':6} {'VEB/V':>8} {'dVEB/dT mV/K':>13} {'fit':>7} {'PTAT':>7} {'dVBE/mV':>8} {'kit sigma':>9} {'design':>7} {'window/uA':>14}"]
     for unit, each in figures.items():
         low, high = each["window_a"]
         rows.append(f"{unit:6} {each['veb_v']:8.4f} {each['slope_constant_v_per_k'] * 1e3:13.3f} "
                     f"{each['slope_fit_v_per_k'] * 1e3:7.3f} {each['slope_ptat_v_per_k'] * 1e3:7.3f} "
-                    f"{each['dvbe_v'] * 1e3:8.2f} {each['sigma_dvbe_v'] * 1e3:9.4f} {low * 1e6:6.3g} to {high * 1e6:4.3g}")
+                    f"{each['dvbe_v'] * 1e3:8.2f} {each['sigma_dvbe_kit_v'] * 1e3:9.4f} {each['sigma_dvbe_design_v'] * 1e3:7.4f} {low * 1e6:6.3g} to {high * 1e6:4.3g}")
     return "\n".join(rows)
 
 

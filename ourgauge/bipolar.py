@@ -102,9 +102,59 @@ def sigma_is(unit, table=None):
 
 
 def sigma_dvbe(unit, celsius=27, table=None):
-    """Bipolar Transistors and Diodes, Eq. 28.3, for a 1:8 array."""
+    """Bipolar Transistors and Diodes, Eq. 28.3, for a 1:8 array, with the larger IS term."""
     card = _card(unit, table)
     return card["nf"] * thermal_voltage(celsius) * sigma_is(unit, table) * math.sqrt(1 + 1 / 8)
+
+
+# card entries that each mismatch term scales, and the sign, as the kit's cards apply mm_is and mm_bf;
+# the card's vaf term drops out with the collector on the base
+TERMS = {
+    "card_is": {"is": 1, "xti": 1},
+    "card_bf": {"bf": 1, "ise": -1},
+    "a_is": {"is": 1},
+}
+
+
+def _scaled(unit, table, entries, change):
+    cards = dict(table or kit.read_table())
+    card = dict(_card(unit, cards))
+    for key, sign in entries.items():
+        card[key] *= 1 + sign * change
+    cards[unit] = card
+    return cards
+
+
+def veb_sensitivity(unit, term, current, celsius=27, table=None, step=1e-3):
+    """dVEB per unit relative change of one mismatch term, at a fixed emitter current."""
+    entries = TERMS[term]
+    up = veb(unit, current, celsius, _scaled(unit, table, entries, step))
+    down = veb(unit, current, celsius, _scaled(unit, table, entries, -step))
+    return (up - down) / (2 * step)
+
+
+def dvbe_sigma_terms(unit, current=1e-6, celsius=27, table=None):
+    """sigma(dVBE) of the 1:8 array from each mismatch term alone, each unit at its own current and beta."""
+    card = _card(unit, table)
+    spread = {"card_is": card["sigma_is"], "card_bf": card["sigma_bf"], "a_is": A_IS / 100 / kit.UNITS[unit].emitter_um}
+    found = {}
+    for term, sigma in spread.items():
+        one = veb_sensitivity(unit, term, current, celsius, table)
+        eighth = veb_sensitivity(unit, term, current / 8, celsius, table)
+        found[term] = sigma * math.sqrt(one ** 2 + eighth ** 2 / 8)
+    return found
+
+
+def sigma_dvbe_kit(unit, current=1e-6, celsius=27, table=None):
+    """The kit's own figure: the card's IS and BF terms in root sum."""
+    terms = dvbe_sigma_terms(unit, current, celsius, table)
+    return math.hypot(terms["card_is"], terms["card_bf"])
+
+
+def sigma_dvbe_design(unit, current=1e-6, celsius=27, table=None):
+    """The design term: the larger of the card's IS term and A_IS, with the card's BF term in root sum."""
+    terms = dvbe_sigma_terms(unit, current, celsius, table)
+    return math.hypot(max(terms["card_is"], terms["a_is"]), terms["card_bf"])
 
 
 def slope_constant(unit, current, celsius=27, table=None):

@@ -30,6 +30,41 @@ def test_sigma_of_is_takes_the_larger_term(table, card, expected):
     assert bipolar.sigma_is("w3p40", changed) == pytest.approx(expected)
 
 
+def test_is_term_moves_veb_by_nf_vt(table):
+    # the card's xti = 5 (1 + mm_is) takes 5 ln(T/Tnom) off the IS term, with Tnom at 30 C
+    factor = 1 + 5 * math.log(300.15 / 303.15)
+    nf_vt = 1.0009 * bipolar.thermal_voltage(27)
+    assert bipolar.veb_sensitivity("w3p40", "card_is", 1e-6, table=table) == pytest.approx(-nf_vt * factor, rel=0.02)
+    assert bipolar.veb_sensitivity("w3p40", "a_is", 1e-6, table=table) == pytest.approx(-nf_vt, rel=0.02)
+
+
+@pytest.mark.parametrize("current", [1e-6, 1e-6 / 8])
+def test_bf_term_moves_veb_through_the_base_current(table, current):
+    # at a fixed emitter current, 1/beta scaled by (1 - m) moves VEB by nF VT m / (beta + 1)
+    hand = 1.0009 * bipolar.thermal_voltage(27) / (bipolar.beta("w3p40", current, 27, table) + 1)
+    assert bipolar.veb_sensitivity("w3p40", "card_bf", current, table=table) == pytest.approx(hand, rel=0.05)
+
+
+def test_kit_and_design_sigma_by_hand(table):
+    nf_vt = 1.0009 * bipolar.thermal_voltage(27)
+    card_is = nf_vt * (1 + 5 * math.log(300.15 / 303.15)) * 0.0021606 * math.sqrt(9 / 8)
+    one, eighth = (bipolar.beta("w3p40", current, 27, table) for current in (1e-6, 1e-6 / 8))
+    card_bf = nf_vt * 0.0249165 * math.sqrt(1 / (one + 1) ** 2 + 1 / (eighth + 1) ** 2 / 8)
+    a_is = nf_vt * 0.01 / 3.4 * math.sqrt(9 / 8)
+    assert bipolar.sigma_dvbe_kit("w3p40", table=table) == pytest.approx(math.hypot(card_is, card_bf), rel=0.03)
+    assert bipolar.sigma_dvbe_design("w3p40", table=table) == pytest.approx(math.hypot(a_is, card_bf), rel=0.03)
+
+
+@pytest.mark.parametrize("card, larger", [(0.002, "a_is"), (0.004, "card_is")])
+def test_design_sigma_takes_the_larger_is_term(table, card, larger):
+    changed = {name: dict(values) for name, values in table.items()}
+    changed["w3p40"]["sigma_is"] = card
+    terms = bipolar.dvbe_sigma_terms("w3p40", table=changed)
+    assert max(terms["card_is"], terms["a_is"]) == terms[larger]
+    assert bipolar.sigma_dvbe_design("w3p40", table=changed) == pytest.approx(math.hypot(terms[larger], terms["card_bf"]))
+    assert bipolar.sigma_dvbe_kit("w3p40", table=changed) == pytest.approx(math.hypot(terms["card_is"], terms["card_bf"]))
+
+
 def test_dvbe_is_near_ideal(table):
     # 1.0009 * VT ln 8 = 53.88 mV, and the beta term of Eq. 28.2 adds a tenth of a millivolt or so
     ideal = 1.0009 * bipolar.thermal_voltage(27) * math.log(8)

@@ -1,10 +1,12 @@
+import concurrent.futures
+import os
 import statistics
 
 import pytest
 
 from ourgauge import bipolar, kit, ngspice
 
-SAMPLES = range(100)
+SAMPLES = range(1000)
 SEED = 7
 
 
@@ -40,17 +42,41 @@ def sweeps():
     return found
 
 
+def _dvbe_samples(deck, count):
+    found = ngspice.values(ngspice.run(deck), [f"dvbe_{sample}" for sample in range(count)])
+    return [found[f"dvbe_{sample}"] for sample in range(count)]
+
+
+def _kit_deck(unit):
+    """Arrays on the kit's mismatch section, each instance with its own draw of the card's IS and BF terms."""
+    body, control = [], ["op"]
+    for sample in SAMPLES:
+        body += _array(str(sample), kit.UNITS[unit].model, "1u")
+        control += [f"let dvbe = v(e1_{sample})-v(e2_{sample})", f'echo "dvbe_{sample} = $&dvbe"']
+    return _deck(body, control, "tt_mm", seed=SEED)
+
+
+def _offset_deck(unit):
+    """Arrays on the mismatch-free section, each unit's emitter offset by nF VT sigma_IS of the design term."""
+    nf = kit.read_table()[unit]["nf"]
+    spread = nf * bipolar.thermal_voltage(27) * bipolar.sigma_is(unit)
+    body = [".subckt og_offset_unit e", f".param shift={{agauss(0, {spread:.6e}, 1)}}", "vshift e inner {shift}",
+            f"xq 0 0 inner {kit.UNITS[unit].model}", ".ends"]
+    control = ["op"]
+    for sample in SAMPLES:
+        body += [f"i1_{sample} 0 e1_{sample} 1u", f"i2_{sample} 0 e2_{sample} 1u", f"xq1_{sample} e1_{sample} og_offset_unit"]
+        body += [f"xq2_{sample}_{index} e2_{sample} og_offset_unit" for index in range(8)]
+        control += [f"let dvbe = v(e1_{sample})-v(e2_{sample})", f'echo "dvbe_{sample} = $&dvbe"']
+    return _deck(body, control, "tt", seed=SEED)
+
+
 @pytest.fixture(scope="module")
 def monte_carlo():
-    """One hundred arrays of each unit in one deck, each instance with its own mismatch draw."""
-    body, control = [], ["op"]
-    for name, unit in kit.UNITS.items():
-        for sample in SAMPLES:
-            body += _array(f"{name}_{sample}", unit.model, "1u")
-            control += [f"let dvbe = v(e1_{name}_{sample})-v(e2_{name}_{sample})", f'echo "dvbe_{name}_{sample} = $&dvbe"']
-    names = [f"dvbe_{name}_{sample}" for name in kit.UNITS for sample in SAMPLES]
-    found = ngspice.values(ngspice.run(_deck(body, control, "tt_mm", seed=SEED)), names)
-    return {name: [found[f"dvbe_{name}_{sample}"] for sample in SAMPLES] for name in kit.UNITS}
+    """A thousand arrays of each unit in one deck per model, the four decks run side by side."""
+    decks = {(unit, kind): build(unit) for unit in kit.UNITS for kind, build in (("kit", _kit_deck), ("offset", _offset_deck))}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(decks), os.cpu_count() or 1)) as pool:
+        runs = {key: pool.submit(_dvbe_samples, deck, len(SAMPLES)) for key, deck in decks.items()}
+        return {key: run.result() for key, run in runs.items()}
 
 
 @pytest.mark.parametrize("unit", kit.UNITS)
@@ -93,8 +119,16 @@ def test_dvbe_of_the_array(unit):
     assert bipolar.dvbe(unit, 1e-6, 27) == pytest.approx(simulated, abs=0.05e-3)
 
 
-@pytest.mark.parametrize("unit, hand", [("w3p40", 0.081e-3), ("w0p68", 0.46e-3)])
-def test_sigma_of_dvbe(monte_carlo, unit, hand):
-    simulated = statistics.stdev(monte_carlo[unit])
-    assert bipolar.sigma_dvbe(unit) == pytest.approx(hand, rel=0.03)
-    assert simulated == pytest.approx(bipolar.sigma_dvbe(unit), rel=0.20)
+@pytest.mark.parametrize("unit, hand", [("w3p40", 0.0727e-3), ("w0p68", 0.478e-3)])
+def test_kit_sigma_of_dvbe_against_monte_carlo(monte_carlo, unit, hand):
+    simulated = statistics.stdev(monte_carlo[unit, "kit"])
+    assert bipolar.sigma_dvbe_kit(unit) == pytest.approx(hand, rel=0.01)
+    assert simulated == pytest.approx(bipolar.sigma_dvbe_kit(unit), rel=0.06)
+
+
+@pytest.mark.parametrize("unit, hand", [("w3p40", 0.0808e-3), ("w0p68", 0.469e-3)])
+def test_design_is_term_against_offset_simulation(monte_carlo, unit, hand):
+    # W3p40 takes A_IS = 1 %um, W0p68 its card's larger IS term
+    simulated = statistics.stdev(monte_carlo[unit, "offset"])
+    assert bipolar.sigma_dvbe(unit) == pytest.approx(hand, rel=0.01)
+    assert simulated == pytest.approx(bipolar.sigma_dvbe(unit), rel=0.06)

@@ -13,6 +13,12 @@ yet built stands in signoff/pending.
 | `make` | builds every view from source on specs/sky130_3v3.toml: schematics, netlists, benches, the kit table and GDS under build/, prints the hand figures of each PNP unit and runs the centroid check on the arrays |
 | `make test` | runs the tests (pytest), then `signoff run signoff/og_vref.toml` |
 
+design/og_pnp8.json gives two figures of σ(ΔVBE) for each array. `sigma_dvbe_kit_v` takes the
+card's own IS and BF mismatch terms through the level-1 model at each unit's current, and is the figure
+that the kit's Monte Carlo reproduces. `sigma_dvbe_design_v` takes the larger of the card's IS term and
+A_IS = 1 %·µm, with the card's BF term, and is the figure that the sizing budgets. `sigma_dvbe_is_v` is
+the design IS term alone (Eq. 28.3). The design review, section σ(ΔVBE) of the arrays, compares each with its simulation.
+
 `make design` copies the generated schematics, benches and hand figures (design/og_pnp8.json) into
 design/ and the kit table into ourgauge/data/, where they are committed. Sign-off compares the
 committed copies with the ones just built.
