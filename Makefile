@@ -9,26 +9,33 @@ GDS = build/gds
 UNITS = w3p40 w0p68
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-SCHEMATICS = $(UNITS:%=$(DESIGN)/og_pnp8_%.sch)
-NETLISTS = $(UNITS:%=$(NETLIST)/og_pnp8_%.spice)
+SCHEMATICS = $(UNITS:%=$(DESIGN)/og_pnp8_%.sch) $(DESIGN)/og_core.sch
+SYMBOLS = $(UNITS:%=$(DESIGN)/og_pnp8_%.sym)
+CORE_BENCHES = $(addprefix $(DESIGN)/benches/og_core_,op.sp drift.sp psrr.sp loop.sp start.sp)
+NETLISTS = $(UNITS:%=$(NETLIST)/og_pnp8_%.spice) $(NETLIST)/og_core.spice
 DEVICES = $(UNITS:%=$(GDS)/devices/og_dev_%.gds)
 ARRAYS = $(UNITS:%=$(GDS)/og_pnp8_%.gds)
 SOURCES = $(wildcard ourgauge/*.py)
 
 .PHONY: all test design centroid clean
 
-all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS) $(DESIGN)/pnp_tt.tsv centroid
+all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS) $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv centroid
 
 # kit table from the kit's own cards
 $(DESIGN)/pnp_tt.tsv: ourgauge/kit.py ourgauge/ngspice.py
 	$(PYTHON) -m ourgauge.kit table $@
 
-# schematics, benches and hand figures
-$(SCHEMATICS) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json &: $(SPEC) $(SOURCES) ourgauge/data/pnp_tt.tsv
+# 5 V mos figures from the kit's own models, about a minute
+$(DESIGN)/mos_table.tsv: ourgauge/mos.py ourgauge/ngspice.py
+	$(PYTHON) -m ourgauge.mos table $@
+
+# schematics, symbols, benches, hand figures and the sized core
+$(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json &: $(SPEC) $(SOURCES) ourgauge/data/pnp_tt.tsv ourgauge/data/mos_table.tsv
 	$(PYTHON) -m ourgauge build $(SPEC) --out $(DESIGN)
 
-$(NETLISTS) &: $(SCHEMATICS) ourgauge/schematic.py
+$(NETLISTS) &: $(SCHEMATICS) $(SYMBOLS) ourgauge/schematic.py
 	$(PYTHON) -m ourgauge.schematic netlist $(DESIGN) --out $(NETLIST)
+	$(PYTHON) -m ourgauge.schematic netlist $(DESIGN) --cell og_core --ports "VDD VSS VREF IBIAS" --out $(NETLIST)
 
 # devices from the kit's generator, then the arrays
 $(DEVICES) &: ourgauge/layout/devices.tcl
@@ -42,15 +49,17 @@ centroid: $(ARRAYS)
 	$(PYTHON) -m ourgauge.layout.centroid $(ARRAYS)
 
 # committed copies of the generated views
-design: $(SCHEMATICS) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/pnp_tt.tsv
+design: $(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv
 	mkdir -p design/benches
-	cp $(SCHEMATICS) $(DESIGN)/og_pnp8.json design/
-	cp $(DESIGN)/benches/og_pnp8.sp design/benches/
+	cp $(SCHEMATICS) $(SYMBOLS) $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json design/
+	cp $(DESIGN)/benches/og_pnp8.sp $(CORE_BENCHES) design/benches/
 	cp $(DESIGN)/pnp_tt.tsv ourgauge/data/pnp_tt.tsv
+	cp $(DESIGN)/mos_table.tsv ourgauge/data/mos_table.tsv
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/og_vref.toml
+	$(PYTHON) -m ourgauge.compare design/og_core.json build/signoff/og_vref/spec/values.csv
 
 clean:
 	rm -rf build

@@ -7,11 +7,15 @@ changed plan as a whole. Every case below names the circuit or check that fails,
 failure is, what was changed, and the test, signoff row or run that covers it. No limit was eased.
 Where the part concerned is not built yet, the cover is the step of the architecture's order of work
 that builds it, and the case stands in signoff/pending through that part's row. At present og_pnp8
-is the only cell built, in both units (og_pnp8_w3p40 and og_pnp8_w0p68).
+is built in both units (og_pnp8_w3p40 and og_pnp8_w0p68), and og_core is sized and drawn as a
+schematic, without a layout.
 
 Cases 1 to 8 come from the first reading, 9 to 12 from the second, 13 and 14 from the landing of
-og_pnp8, and 15 to 17 from the reading of the changed plan. Cases 9 to 12 were raised from the plan
-alone and have not been simulated here.
+og_pnp8, 15 to 17 from the reading of the changed plan, and 18 to 21 from the simulations of
+og_core's schematic. Cases 9 to 12 were raised from the plan alone and have not been simulated here.
+The failing figures of cases 19 to 21 come from runs of earlier versions of og_core during its
+sizing, whose decks are not kept; the figures after each fix come from the og_core landing's signoff
+run.
 
 .. list-table:: Cases of the design review
    :header-rows: 1
@@ -28,31 +32,33 @@ alone and have not been simulated here.
      - serious
      - The tool solves I(T) = ΔVBE/R1(T) and picks R2/R1 by the smallest box drift.
      - The slope of VEB at PTAT bias against an ngspice sweep (hand-figure tests, within
-       0.05 mV/K). Step 2 adds the tool test of R2/R1 and drift against an ideal-loop sweep and the
-       core_drift row.
+       0.05 mV/K), the tool's R2/R1 and drift against an ideal-loop ngspice sweep for both units
+       (core loop tests, within 0.05 and 5 ppm/K), and the core_drift row on the schematic.
    * - 2
      - A single-stage amplifier that drives the source gates from an output referred to VSS gives
        28.0 to 31.0 dB of PSRR at 1 kHz and drifts 76 to 135 ppm/K.
      - serious
      - The gates are driven from VDD's side through a PMOS master, the loop gain is at least 80 dB
        and each block has 57 dB of PSRR.
-     - Step 2: the core_psrr and core_balance rows and the loop-gain bench.
+     - The core_psrr, core_balance and core_pm rows on the schematic at every corner. The loop
+       bench also prints the loop gain, 88 to 95 dB in the og_core landing's signoff run.
    * - 3
      - The amplifier output cannot reach the source gates at ff and 125 °C. It stops at 1.73 V,
        VA − VB is −24 mV and VREF is 1.489 V.
      - serious
      - The drive of case 2, and a headroom check of every stack at ff and 125 °C and at ss and
        −40 °C.
-     - Step 2: the core_balance row at every corner and the tool's headroom test. Step 6 repeats the
-       row at the corner crossings.
+     - The core_balance row at every corner, and the tool's headroom check at ss, −40 °C and ff,
+       125 °C with a stack just past its limit rejected (core tests). Step 6 repeats the row at the
+       corner crossings.
    * - 4
      - M2 moves VREF by −4.25 mV per +0.5 % (the plan had 1.5 mV), and the root sum of the sigma
        budget is 8.0 to 8.9 mV against a 7 mV target.
      - serious
      - Every sensitivity comes from the loop equations, M2 is held to 0.2 % and the amplifier load
        stays inside its 0.5 mV.
-     - Step 2: the sensitivity tests against perturbation runs and the core_sigma row. Step 5: the
-       sigma row.
+     - Each sensitivity of the tool against a one-parameter perturbation of the schematic (core
+       sensitivity tests, within 5 %), the core_sigma row, and in step 5 the sigma row.
    * - 5
      - ptat_ratio rejects every W0p68 array. Its ratio ΔVBE/(VT ln 8) is 1.037 to 1.054 at 27 °C and
        1.066 at ff and 125 °C, and the window was checked at nominal current only.
@@ -68,7 +74,8 @@ alone and have not been simulated here.
      - serious
      - VOUT is judged against the same corner's operating point and 1.15 to 1.35 V, after a fast and
        a slow ramp.
-     - Step 2: the startup row and the no_startup fault.
+     - The startup row at every corner and the no_startup fault, which fails
+       spec:startup/schematic.
    * - 7
      - seven_q2 was to land with og_core, two steps before the og_vref drift bench that it must
        fail, so CI fails in steps 2 and 3.
@@ -81,7 +88,7 @@ alone and have not been simulated here.
        147.3 kΩ at −40, 27 and 125 °C, while its card (−2.47e-3/K) and the silicon fall by about 40 %.
      - serious
      - R1 and R2 are res_high_po, and xhigh_po is used only where its coefficient enters no figure.
-     - Step 2: the core resistors and a tool test that refuses xhigh_po for R1 and R2.
+     - R1 and R2 are res_high_po segments, and a core test refuses xhigh_po for them.
    * - 9
      - buffer_pm was held with 10 kΩ and 20 pF only. With 20 pF alone the output stage's current
        falls from about 123 µA to its 5 µA quiescent, and a loop that meets 50° loaded falls to
@@ -94,7 +101,7 @@ alone and have not been simulated here.
        VREF, and the area search would favour it.
      - serious
      - The option is removed. The error amplifier has a PMOS input pair only.
-     - Step 2: the sensitivity test of M2 and the core_sigma row.
+     - The sensitivity test of M2 through the loop and the core_sigma row.
    * - 11
      - The buffer's input pairs hand over inside the temperature range, so a mismatched die drifts up
        to about 17 ppm/K more than the nominal one, and no row sees it.
@@ -108,7 +115,7 @@ alone and have not been simulated here.
      - serious
      - IBIAS is k·I from a cascoded PMOS leg of og_core into an NMOS diode of og_buffer, and every
        buffer bench takes it from an og_core instance.
-     - Step 2: the ibias row. Step 4: the buffer benches.
+     - The ibias row at every corner. Step 4: the buffer benches.
    * - 13
      - The hand σ(ΔVBE) of 0.0808 mV was the A_IS term alone, while the kit's Monte Carlo draws the
        card's IS and BF terms, so their 14 % agreement compared two different models.
@@ -137,7 +144,8 @@ alone and have not been simulated here.
      - serious
      - A tilt line in the budget (about 1.5 ppm/K per mV of PTAT error), the PTAT terms held to about
        1.7 mV σ, core_drift ≤ 30 nominal and core_drift_mc ≤ 36 on 40 samples.
-     - Step 2: the core_drift_mc row and the tilt sensitivity tests. Step 5: the drift_mc row.
+     - The core_drift_mc row and the tilt tests against perturbation runs (core sensitivity tests,
+       within 10 %). Step 5: the drift_mc row. Case 18 shows the row out of reach with this kit.
    * - 16
      - VREF sits in the NMOS pair's handover of the buffer (VGS at 1 µA is 0.891 V at −40 °C and
        0.682 V at 125 °C), so the buffer's offset drift of 5 ppm/K would need 4200 µm² of input
@@ -152,8 +160,43 @@ alone and have not been simulated here.
      - moderate
      - One design point (1 µA) in every budget, and the tool predicts the current at ff and 125 °C
        for every point it considers.
-     - Step 2: the tool's current prediction against the schematic's supply current at ff and
-       125 °C. Step 5: the current row.
+     - The tool's current prediction against the schematic's supply current at ff and 125 °C (core
+       loop tests, within 10 %). Step 5: the current row.
+
+   * - 18
+     - The kit's PNP card scales XTI with the IS mismatch term (xti = 5 (1 + mm_is)), so each unit's
+       draw also turns its VEB about 30 °C. Through R2/R1 of about 10.4 the 8:1 array then tilts VREF
+       by about 8 ppm/K per sigma. With the PNP mismatch switched off the worst of 40 samples drifts
+       25.8 ppm/K; with it, 36 to 39 ppm/K against the 36 of core_drift_mc (39.15 ppm/K at tt sample
+       16 in the og_core landing's signoff run).
+     - serious
+     - None in this landing. Larger sources (0.1 %) and finer R1/R2 segments leave the worst sample
+       at 36 to 37 ppm/K. Removing the term needs more PNP units per side or curvature correction,
+       a change to the plan that needs its own review.
+     - The core_drift_mc row, which stands pending on the schematic with its best figure.
+   * - 19
+     - The amplifier's tail and second-stage load mirror VG, so VG, the second stage and the master
+       sink form a loop of positive feedback once the first stage saturates. With a strong start-up
+       pull-down on VG the core relaxed instead of settling: at fs and at ss, −40 °C, VREF still
+       swung between 0.84 and 2.5 V 200 µs after a 10 µs ramp.
+     - serious
+     - The start-up pull-down is weak (four series devices of 1/20 µm), so the core comes up without
+       overshoot and the amplifier stays in its linear range.
+     - The startup row at every corner after the 10 µs and the 10 ms ramp.
+   * - 20
+     - The input pair's wells on VDD couple VDD into A and B through the pair's gate-to-bulk
+       capacitance. A and B have unequal impedances (about VT/I against R1 + VT/8I), so the ripple
+       becomes a differential error that the loop carries to VREF: 48 to 53 dB at 1 kHz.
+     - serious
+     - The pair's wells are tied to the tail node, which follows A and B: 70 to 78 dB.
+     - The core_psrr row at every corner.
+   * - 21
+     - A start-up pull-up with its gates on VREF couples VDD into VREF through its gate capacitance,
+       which nothing in the loop corrects: 57.6 dB at 1 kHz at tt.
+     - moderate
+     - The pull-up's gates are on VSS, and ten series devices of 0.5/20 µm hold its current at 160 to
+       200 nA.
+     - The core_psrr row at every corner.
 
 σ(ΔVBE) of the arrays
 ---------------------

@@ -49,3 +49,117 @@ def write(folder, card=None):
     path = folder / "og_pnp8.sp"
     path.write_text(pnp8(card))
     return [path]
+
+
+# og_core benches; each instantiates the cell as xdut and takes IBIAS into an nmos diode
+
+CORE_TITLE = "og_core {what}"
+
+
+def _core_head(what, design, supply="vdd vdd 0 {vdd}"):
+    k = design["bias_multiple"]
+    return [CORE_TITLE.format(what=what), GENERATED.replace("; edit", " specs/sky130_3v3.toml; edit"),
+            supply, "xdut vdd 0 vref ibias og_core",
+            "vbias ibias nb 0",
+            f"xnb nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={2 * k} l=4"]
+
+
+def _echo(name, expression):
+    return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+
+
+def core_op(design):
+    """Operating point: VREF, the amplifier's input balance, supply current and IBIAS."""
+    nominal = design["bias_multiple"] * design["current_a"]
+    control = [".control", "op",
+               *_echo("vref", "v(vref)"),
+               *_echo("vref_mv", "1000*v(vref)"),
+               *_echo("balance_mv", "1000*abs(v(xdut.a)-v(xdut.b))"),
+               *_echo("idd_ua", "-1e6*i(vdd)"),
+               *_echo("ibias_ratio", f"i(vbias)/{nominal:.6g}"),
+               ".endc", ".end"]
+    return "\n".join(_core_head("operating point", design) + control) + "\n"
+
+
+def core_drift(design, low=-40, high=125, step=5):
+    """Box drift of VREF over the temperature range."""
+    control = [".control", f"dc temp {low} {high} {step}",
+               "let top = maximum(v(vref))", "let bottom = minimum(v(vref))",
+               "meas dc room find v(vref) at=27",
+               *_echo("tc_ppm", f"1e6*(top-bottom)/(room*{high - low})"),
+               ".endc", ".end"]
+    return "\n".join(_core_head("drift", design) + control) + "\n"
+
+
+def core_psrr(design, frequency=1e3):
+    """VREF against a 1 V ripple on VDD."""
+    control = [".control", f"ac lin 1 {frequency:g} {frequency:g}",
+               *_echo("psrr_db", "-db(v(vref))"),
+               ".endc", ".end"]
+    return "\n".join(_core_head("psrr", design, "vdd vdd 0 {vdd} ac 1") + control) + "\n"
+
+
+def core_loop(design):
+    """Loop gain by Tian's method at RG, between the amplifier output o2 and the master sink's gate gn.
+
+    A series test voltage across RG is applied as its Norton equivalent, a floating current source
+    across the resistor, so the cell is not cut; a replica of RG gives its value at the corner."""
+    rg = design["groups"]["rg"]
+    lines = _core_head("loop gain", design) + [
+        "irep 0 rr 1u",
+        f"xrep rr 0 0 sky130_fd_pr__res_high_po w={rg['w']} l={rg['l']}",
+        "ibreak xdut.o2 xdut.gn dc 0 ac 1",
+        "iinject 0 xdut.gn dc 0 ac 0",
+    ]
+    control = [".control", "op", "let rg = v(rr)/1u",
+               "ac dec 40 0.1 100meg",
+               "alter @ibreak[acmag] = 0", "alter @iinject[acmag] = 1",
+               "ac dec 40 0.1 100meg",
+               "let tv = -(ac1.v(xdut.gn) - op1.rg)/ac1.v(xdut.gn)",
+               "let iy = (ac2.v(xdut.o2) - ac2.v(xdut.gn))/op1.rg",
+               "let ti = -iy/(1 + iy)",
+               "let loop = (tv*ti - 1)/(tv + ti + 2)",
+               "let loop_db = db(loop)", "let loop_deg = 180*cph(loop)/pi",
+               "meas ac crossing when loop_db=0 fall=1",
+               "meas ac phase find loop_deg at=crossing",
+               "meas ac gain find loop_db at=0.1",
+               *_echo("pm_deg", "180+phase"),
+               *_echo("gain_db", "gain"),
+               *_echo("ugf_khz", "crossing/1000"),
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def core_start(design):
+    """VREF after a 10 us and a 10 ms VDD ramp from zero, against a copy powered from the start."""
+    lines = [CORE_TITLE.format(what="start-up"), GENERATED.replace("; edit", " specs/sky130_3v3.toml; edit")]
+    k = design["bias_multiple"]
+    for name, supply in (("steady", "vsteady vsteady 0 {vdd}"), ("fast", "vfast vfast 0 pwl(0 0 10u {vdd})"),
+                         ("slow", "vslow vslow 0 pwl(0 0 10m {vdd})")):
+        lines += [supply, f"x{name} v{name} 0 vref_{name} ibias_{name} og_core",
+                  f"xnb_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={2 * k} l=4"]
+    control = [".control", "tran 0.5u 12.01m",
+               "meas tran operating find v(vref_steady) at=12m",
+               "meas tran after_fast find v(vref_fast) at=210u",
+               "meas tran after_slow find v(vref_slow) at=12m"]
+    for name in ("fast", "slow"):
+        control += [f"let settle_pct = 100*abs(after_{name}-operating)/operating",
+                    f"if after_{name} < 1.15 | after_{name} > 1.35", "let settle_pct = 100", "end",
+                    'echo "settle_pct = $&settle_pct"']
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+CORE_BENCHES = {"og_core_op.sp": core_op, "og_core_drift.sp": core_drift, "og_core_psrr.sp": core_psrr,
+                "og_core_loop.sp": core_loop, "og_core_start.sp": core_start}
+
+
+def write_core(folder, design):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, bench in CORE_BENCHES.items():
+        path = folder / name
+        path.write_text(bench(design))
+        written.append(path)
+    return written

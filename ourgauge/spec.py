@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from ourgauge import kit
+from ourgauge import bipolar, kit
 
 
 class SpecError(Exception):
@@ -31,6 +31,9 @@ class Spec:
     area_um2: float
     area_stretch_um2: float
     units: tuple
+    core_unit: str
+    core_current_a: float
+    bias_multiple: int
 
 
 @dataclasses.dataclass(frozen=True)
@@ -65,8 +68,12 @@ RANGES = {
     "limits.area_stretch": Range("area_stretch_um2", "um2", 100.0, ("limits.area", 0.0)),
 }
 
-TABLES = ("supply", "temperature", "load", "limits", "pnp")
-KEYS = ("name", "kit", *RANGES, "pnp.units")
+CORE_RANGES = {
+    "core.current": Range("core_current_a", "A", 50e-9, 10e-6),
+    "core.bias_multiple": Range("bias_multiple", None, 1, 8),
+}
+TABLES = ("supply", "temperature", "load", "limits", "pnp", "core")
+KEYS = ("name", "kit", *RANGES, "pnp.units", "core.unit", *CORE_RANGES)
 
 PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "\u00b5": -6, "\u03bc": -6, "m": -3, "k": 3, "M": 6}
 SCALED = ("V", "A", "Ohm", "F", "Hz")
@@ -132,9 +139,13 @@ def read(path):
             or not set(units) <= set(kit.UNITS) or len(set(units)) != len(units)):
         raise SpecError(f"{path}: pnp.units = {units!r}, expected some of {', '.join(kit.UNITS)}")
 
+    core_unit = value("core.unit")
+    if core_unit not in units:
+        raise SpecError(f"{path}: core.unit = {core_unit!r} is not one of pnp.units ({', '.join(units)})")
+
     # quantities
     found = {}
-    for key, limit in RANGES.items():
+    for key, limit in (RANGES | CORE_RANGES).items():
         written = value(key)
         if limit.unit is None:
             if not isinstance(written, int) or isinstance(written, bool):
@@ -152,4 +163,9 @@ def read(path):
             raise SpecError(f"{path}: {key} = {written!r} is outside {low:g} to {high:g} {limit.unit or ''}".rstrip())
         found[key] = number
 
-    return Spec(name=name, kit="sky130", units=tuple(units), **{limit.field: found[key] for key, limit in RANGES.items()})
+    try:
+        bipolar.check_window(core_unit, found["core.current"])
+    except bipolar.WindowError as error:
+        raise SpecError(f"{path}: core.current = {values['core.current']!r}: {error}") from None
+    return Spec(name=name, kit="sky130", units=tuple(units), core_unit=core_unit,
+                **{limit.field: found[key] for key, limit in (RANGES | CORE_RANGES).items()})

@@ -1,8 +1,11 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from ourgauge import bipolar, ngspice, schematic
+
+ROOT = Path(__file__).resolve().parents[1]
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]+)\} (?P<x>-?\d+) (?P<y>-?\d+) \d \d \{(?P<properties>[^}]*)\}", re.MULTILINE)
 WIRE = re.compile(r"^N (-?\d+) (-?\d+) (-?\d+) (-?\d+) \{", re.MULTILINE)
@@ -109,7 +112,7 @@ def test_port_order():
 def test_deterministic(tmp_path):
     first = schematic.write(tmp_path / "first")
     second = schematic.write(tmp_path / "second")
-    assert [path.name for path in first] == ["og_pnp8_w3p40.sch", "og_pnp8_w0p68.sch"]
+    assert [path.name for path in first] == ["og_pnp8_w3p40.sch", "og_pnp8_w0p68.sch", "og_pnp8_w3p40.sym", "og_pnp8_w0p68.sym"]
     for one, other in zip(first, second):
         assert one.read_bytes() == other.read_bytes()
     assert schematic.text("w0p68") == schematic.text("w0p68")
@@ -118,8 +121,13 @@ def test_deterministic(tmp_path):
 def test_unknown_unit(tmp_path):
     with pytest.raises(ValueError, match="w9p99"):
         schematic.text("w9p99")
-    with pytest.raises(ValueError, match="w9p99"):
-        schematic.netlist(tmp_path, "w9p99")
+    with pytest.raises(ValueError, match="og_pnp8_w9p99"):
+        schematic.netlist(tmp_path, "og_pnp8_w9p99")
+
+
+@pytest.mark.parametrize("unit", sorted(schematic.UNITS))
+def test_arrays_match_the_committed_views(unit):
+    assert schematic.text(unit) == (ROOT / "design" / f"og_pnp8_{unit}.sch").read_text()
 
 
 @pytest.fixture(scope="module")
@@ -127,7 +135,7 @@ def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("design")
     out = tmp_path_factory.mktemp("netlist")
     schematic.write(folder)
-    return {unit: schematic.netlist(folder, unit, out) for unit in schematic.UNITS}
+    return {unit: schematic.netlist(folder, f"og_pnp8_{unit}", out=out) for unit in schematic.UNITS}
 
 
 @pytest.mark.parametrize("unit", sorted(schematic.UNITS))
@@ -162,3 +170,162 @@ def test_delta_vbe(netlists, unit):
                       ".control", "op", "let dvbe = v(e1)-v(e2)", 'echo "dvbe = $&dvbe"', ".endc", ".end"]) + "\n"
     delta = ngspice.values(ngspice.run(deck), ["dvbe"])["dvbe"]
     assert delta == pytest.approx(bipolar.dvbe(unit, 1e-6, 27), abs=0.05e-3)
+
+
+PFET = {"W": 7, "L": 16.5, "nf": 1, "mult": 1, "model": "pfet_g5v0d10v5", "spiceprefix": "X"}
+TABLE = [
+    {"name": "MP1_1", "symbol": "sky130_fd_pr/pfet_g5v0d10v5.sym",
+     "pins": {"D": "mid", "G": "VG", "S": "VDD", "B": "VDD"}, "params": PFET},
+    {"name": "MP1_2", "symbol": "sky130_fd_pr/pfet_g5v0d10v5.sym",
+     "pins": {"D": "OUT", "G": "VG", "S": "mid", "B": "VDD"}, "params": PFET},
+    {"name": "R1", "symbol": "sky130_fd_pr/res_high_po.sym", "pins": {"P": "OUT", "M": "E1", "B": "VSS"},
+     "params": {"W": 0.69, "L": 12.25, "model": "res_high_po", "mult": 1, "spiceprefix": "X"}},
+    {"name": "C1", "symbol": "sky130_fd_pr/cap_mim_m3_1.sym", "pins": {"c0": "VG", "c1": "VSS"},
+     "params": {"W": 10, "L": 12.5, "MF": 1, "model": "cap_mim_m3_1", "spiceprefix": "X"}},
+    {"name": "Q1", "symbol": "sky130_fd_pr/pnp_05v5.sym", "pins": {"collector": "VSS", "base": "VSS", "emitter": "E2"},
+     "params": {"model": "pnp_05v5_W3p40L3p40", "m": 1, "spiceprefix": "X"}},
+    {"name": "XA1", "symbol": "og_pnp8_w3p40.sym", "pins": {"E1": "E1", "E2": "E2", "VSS": "VSS"}},
+]
+TABLE_PORTS = ["VDD", "VSS", "VG", "OUT", "E1", "E2"]
+
+
+def spice_lines(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line.rstrip())
+    return lines
+
+
+@pytest.fixture(scope="module")
+def table(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("table")
+    schematic.write(folder)
+    (folder / "og_table.sch").write_text(schematic.cell_text("og_table", TABLE_PORTS, TABLE, "og_table, one of each device"))
+    return schematic.netlist(folder, "og_table", TABLE_PORTS, folder / "netlist")
+
+
+def test_table_netlist(table):
+    lines = spice_lines(table)
+    end = lines.index(".ends")
+    assert lines[:end + 1] == [
+        ".subckt og_table VDD VSS VG OUT E1 E2",
+        "XMP1_1 mid VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=16.5 W=7 nf=1 m=1",
+        "XMP1_2 OUT VG mid VDD sky130_fd_pr__pfet_g5v0d10v5 L=16.5 W=7 nf=1 m=1",
+        "XR1 E1 OUT VSS sky130_fd_pr__res_high_po W=0.69 L=12.25 mult=1 m=1",
+        "XC1 VG VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=12.5 m=1",
+        "XQ1 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1",
+        "XA1 E1 E2 VSS og_pnp8_w3p40",
+        ".ends",
+    ]
+
+
+def test_table_pins_in_symbol_order(table):
+    devices = {fields[0]: fields for fields in map(str.split, spice_lines(table)) if fields[0].startswith("X")}
+    for device in TABLE:
+        source, own = schematic.symbol_source(device["symbol"])
+        order = list(schematic.symbol_pins(source))
+        name = device["name"] if own else "X" + device["name"]
+        assert devices[name][1:1 + len(order)] == [device["pins"][pin] for pin in order]
+
+
+def test_table_holds_the_array(table):
+    lines = spice_lines(table)
+    start = lines.index(".subckt og_pnp8_w3p40 E1 E2 VSS")
+    body = lines[start + 1:lines.index(".ends", start)]
+    assert len(body) == 25 and all(line.startswith("XQ") for line in body)
+    assert not any("IS MISSING" in line for line in table.read_text().splitlines())
+
+
+def test_table_simulates(table):
+    # the kit's cards take every parameter as written
+    deck = "\n".join(["og_table operating point", ngspice.library("tt"), f".include {table}",
+                      "xtable vdd 0 vg out e1 e2 og_table", "vdd vdd 0 3.3", "vg vg 0 2",
+                      ".control", "op", "let out = v(out)", 'echo "out = $&out"', ".endc", ".end"]) + "\n"
+    assert 0 < ngspice.values(ngspice.run(deck), ["out"])["out"] < 3.3
+
+
+def test_netlist_checks_port_order(table):
+    with pytest.raises(RuntimeError, match="no line '.subckt og_table VSS VDD"):
+        schematic.netlist(table.parent.parent, "og_table", ["VSS", "VDD", "VG", "OUT", "E1", "E2"], table.parent)
+
+
+def test_netlist_needs_the_array_schematic(table, tmp_path):
+    for name in ("og_table.sch", "og_pnp8_w3p40.sym"):
+        (tmp_path / name).write_bytes((table.parent.parent / name).read_bytes())
+    with pytest.raises(RuntimeError, match="og_pnp8_w3p40 is empty"):
+        schematic.netlist(tmp_path, "og_table", TABLE_PORTS)
+
+
+def test_netlist_command(table, tmp_path, capsys):
+    ports = " ".join(TABLE_PORTS)
+    assert schematic.main(["netlist", str(table.parent.parent), "--out", str(tmp_path), "--cell", "og_table", "--ports", ports]) == 0
+    assert (tmp_path / "og_table.spice").read_text().splitlines()[1:] == table.read_text().splitlines()[1:]
+    assert schematic.main(["netlist", str(table.parent.parent), "--out", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.split()[1:] == [str(tmp_path / f"og_pnp8_{unit}.spice") for unit in schematic.UNITS]
+
+
+def test_cell_deterministic():
+    first = schematic.cell_text("og_table", TABLE_PORTS, TABLE, "og_table")
+    assert first == schematic.cell_text("og_table", TABLE_PORTS, [dict(device) for device in TABLE], "og_table")
+    third = {"W": 1 / 3, "L": 2.0, "nf": 1, "mult": 1, "model": "pfet_g5v0d10v5", "spiceprefix": "X"}
+    text = schematic.cell_text("og_one", ["VDD"], [dict(TABLE[0], params=third)], "og_one")
+    assert "{name=MP1_1\nW=0.333333\nL=2\nnf=1\nmult=1\nmodel=pfet_g5v0d10v5\nspiceprefix=X\n}" in text
+
+
+def test_cell_ports_and_labels():
+    text = schematic.cell_text("og_table", TABLE_PORTS, TABLE, "og_table")
+    ports = [properties(m["properties"])["lab"] for m in INSTANCE.finditer(text) if m["symbol"] == "iopin.sym"]
+    assert ports == TABLE_PORTS
+    net = connectivity(text)
+    for match in INSTANCE.finditer(text):
+        if match["symbol"] in ("iopin.sym", "lab_pin.sym"):
+            continue
+        device = next(device for device in TABLE if device["name"] == properties(match["properties"])["name"])
+        source = schematic.symbol_source(match["symbol"])[0]
+        for pin, (x, y) in schematic.symbol_pins(source).items():
+            assert net((int(match["x"]) + int(x), int(match["y"]) + int(y))) == device["pins"][pin]
+
+
+def test_symbol_text():
+    text = schematic.symbol_text("og_pnp8_w3p40", schematic.PORTS)
+    assert "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" in text
+    assert list(schematic.symbol_pins(text)) == ["E1", "E2", "VSS"]
+    assert schematic.symbol_parameters(text) == set()
+
+
+def replaced(index, **changes):
+    devices = [dict(device) for device in TABLE]
+    devices[index].update(changes)
+    return devices
+
+
+@pytest.mark.parametrize("devices, words", [
+    (replaced(0, pins={"D": "mid", "G": "VG", "S": "VDD"}), "has pins D G S B"),
+    (replaced(2, pins={"P": "OUT", "N": "E1", "B": "VSS"}), "has pins M P B"),
+    (replaced(0, symbol="sky130_fd_pr/pfet_g9v9.sym"), "unknown symbol"),
+    (replaced(5, symbol="og_core.sym"), "unknown symbol"),
+    (replaced(3, symbol="../xschemrc"), "unknown symbol"),
+    (replaced(1, name="MP1_1"), "duplicate instance name 'MP1_1'"),
+    (replaced(1, name="mp1_1"), "SPICE ignores case"),
+    (replaced(3, pins={"c0": "VG", "c1": "V SS"}), "net name 'V SS'"),
+    (replaced(3, pins={"c0": "VG", "c1": "n{1}"}), "net name"),
+    (replaced(3, pins={"c0": "VG", "c1": "a.b"}), "net name"),
+    (replaced(3, pins={"c0": "vg", "c1": "VSS"}), "differ only in case"),
+    (replaced(5, params={"m": 1}), "takes no parameters"),
+    (replaced(5, name="QA1"), "must be named X"),
+    (replaced(4, params={"model": "pnp_05v5_W3p40L3p40", "M": 2}), "no parameter M"),
+    (replaced(3, params={"W": float("nan"), "L": 1}), "finite number"),
+    (replaced(3, params={"W": "1 2", "L": 1}), "finite number"),
+])
+def test_cell_refusals(devices, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        schematic.cell_text("og_table", TABLE_PORTS, devices, "og_table")
+
+
+@pytest.mark.parametrize("ports", [["VDD", "VDD"], ["VDD", "0V"], ["VDD", "E<1>"]])
+def test_cell_refuses_ports(ports):
+    with pytest.raises(ValueError, match="port"):
+        schematic.cell_text("og_table", ports, [], "og_table")

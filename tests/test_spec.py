@@ -11,6 +11,7 @@ from ourgauge import spec
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT = ROOT / "specs/sky130_3v3.toml"
 CASES = Path(__file__).parent / "cases"
+LIMITS = spec.RANGES | spec.CORE_RANGES
 
 
 def _toml(value):
@@ -18,6 +19,8 @@ def _toml(value):
         return "[" + ", ".join(map(_toml, value)) + "]"
     if isinstance(value, str):
         return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, bool):
+        return str(value).lower()
     return repr(value)
 
 
@@ -42,13 +45,13 @@ def write(folder, changes):
 
 
 def written(key, number):
-    unit = spec.RANGES[key].unit
+    unit = LIMITS[key].unit
     return number if unit is None else f"{number!r} {unit}"
 
 
 def defaults():
     figures = spec.read(DEFAULT)
-    return {key: getattr(figures, limit.field) for key, limit in spec.RANGES.items()}
+    return {key: getattr(figures, limit.field) for key, limit in LIMITS.items()}
 
 
 def test_default_figures():
@@ -65,11 +68,12 @@ def test_default_figures():
     assert (figures.psrr_db, figures.psrr_hz) == (50.0, 1e3)
     assert (figures.area_um2, figures.area_stretch_um2) == (30000.0, 15000.0)
     assert figures.units == ("w3p40", "w0p68")
+    assert (figures.core_unit, figures.core_current_a, figures.bias_multiple) == ("w3p40", 1e-6, 1)
 
 
 def test_ranges_cover_every_field():
     fields = {field.name for field in dataclasses.fields(spec.Spec)}
-    assert fields == {limit.field for limit in spec.RANGES.values()} | {"name", "kit", "units"}
+    assert fields == {limit.field for limit in LIMITS.values()} | {"name", "kit", "units", "core_unit"}
 
 
 @pytest.mark.parametrize("text, unit, value", [
@@ -139,18 +143,22 @@ def test_ranges_as_chosen():
         "limits.psrr_frequency": (10.0, 1e6),
         "limits.area": (100.0, 1e6),
         "limits.area_stretch": (100.0, 30000.0),
+        "core.current": (50e-9, 10e-6),
+        "core.bias_multiple": (1, 8),
     }
-    assert list(chosen) == list(spec.RANGES)
-    for key, limit in spec.RANGES.items():
+    assert list(chosen) == list(LIMITS)
+    for key, limit in LIMITS.items():
         assert limit.ends(defaults()) == pytest.approx(chosen[key], rel=1e-12, abs=1e-18), key
 
 
-ENDS = [(key, side) for key in spec.RANGES for side in ("low", "high")]
+ENDS = [(key, side) for key in LIMITS for side in ("low", "high")]
+# the range of core.current holds every unit's window, so its ends fall to the window check
+WINDOWED = ("core.current",)
 
 
 @pytest.mark.parametrize("key, side", ENDS)
 def test_just_past_an_end_fails(tmp_path, key, side):
-    limit = spec.RANGES[key]
+    limit = LIMITS[key]
     low, high = limit.ends(defaults())
     end, direction = (low, -1) if side == "low" else (high, 1)
     step = 1 if limit.unit is None else 1e-3 * (abs(end) or high - low)
@@ -158,19 +166,51 @@ def test_just_past_an_end_fails(tmp_path, key, side):
         spec.read(write(tmp_path, {key: written(key, end + direction * step)}))
 
 
-@pytest.mark.parametrize("key, side", ENDS)
+@pytest.mark.parametrize("key, side", [end for end in ENDS if end[0] not in WINDOWED])
 def test_an_end_passes(tmp_path, key, side):
     values = defaults()
-    values[key] = spec.RANGES[key].ends(values)[0 if side == "low" else 1]
+    values[key] = LIMITS[key].ends(values)[0 if side == "low" else 1]
 
     # values that follow this one are moved into their new range
-    for other, limit in spec.RANGES.items():
+    for other, limit in LIMITS.items():
         if other != key:
             low, high = limit.ends(values)
             values[other] = min(max(values[other], low), high)
 
     figures = spec.read(write(tmp_path, {other: written(other, number) for other, number in values.items()}))
-    assert getattr(figures, spec.RANGES[key].field) == values[key]
+    assert getattr(figures, LIMITS[key].field) == values[key]
+
+
+@pytest.mark.parametrize("key, side", [end for end in ENDS if end[0] in WINDOWED])
+def test_an_end_reaches_the_window(tmp_path, key, side):
+    end = LIMITS[key].ends(defaults())[0 if side == "low" else 1]
+    with pytest.raises(spec.SpecError, match=re.escape(f"{key} = {written(key, end)!r}: ") + ".* outside its window"):
+        spec.read(write(tmp_path, {key: written(key, end)}))
+
+
+@pytest.mark.parametrize("unit, current", [
+    ("w3p40", "0.12 uA"),
+    ("w3p40", "6.4 uA"),
+    ("w0p68", "0.12 uA"),
+    ("w0p68", "0.6 uA"),
+    ("w0p68", "0.64 uA"),
+])
+def test_inside_the_window_passes(tmp_path, unit, current):
+    figures = spec.read(write(tmp_path, {"core.unit": unit, "core.current": current}))
+    assert (figures.core_unit, figures.core_current_a) == (unit, spec.quantity(current, "A"))
+
+
+@pytest.mark.parametrize("unit, current, window", [
+    ("w3p40", "0.119 uA", "0.12 to 6.4 uA"),
+    ("w3p40", "6.5 uA", "0.12 to 6.4 uA"),
+    ("w0p68", "0.119 uA", "0.12 to 0.64 uA"),
+    ("w0p68", "0.65 uA", "0.12 to 0.64 uA"),
+    ("w0p68", "0.7 uA", "0.12 to 0.64 uA"),
+])
+def test_outside_the_window_fails(tmp_path, unit, current, window):
+    words = f"core.current = {current!r}: {unit} at "
+    with pytest.raises(spec.SpecError, match=re.escape(words) + ".* is outside its window of " + re.escape(window)):
+        spec.read(write(tmp_path, {"core.unit": unit, "core.current": current}))
 
 
 @pytest.mark.parametrize("key", spec.KEYS)
@@ -197,6 +237,19 @@ def test_missing_key_fails(tmp_path, key):
     ({"pnp.units": []}, "pnp.units = []"),
     ({"pnp.units": ["w3p40", "w3p40"]}, "pnp.units = ['w3p40', 'w3p40']"),
     ({"pnp.units": "w3p40"}, "pnp.units = 'w3p40'"),
+    ({"core": "w3p40"}, "core = 'w3p40' must be a table"),
+    ({"core": None}, "core.unit is missing"),
+    ({"core.size": 1}, "core.size is not a known key"),
+    ({"core.unit": "nokit"}, "core.unit = 'nokit' is not one of pnp.units (w3p40, w0p68)"),
+    ({"core.unit": "W3P40"}, "core.unit = 'W3P40' is not one of pnp.units"),
+    ({"core.unit": ["w3p40"]}, "core.unit = ['w3p40'] is not one of pnp.units"),
+    ({"pnp.units": ["w0p68"]}, "core.unit = 'w3p40' is not one of pnp.units (w0p68)"),
+    ({"core.current": "1 uV"}, "core.current = '1 uV' is not in A"),
+    ({"core.current": "one uA"}, "core.current = 'one uA' is not a number"),
+    ({"core.current": 1e-6}, "core.current = 1e-06 must be a string"),
+    ({"core.bias_multiple": 1.5}, "core.bias_multiple = 1.5 is not an integer"),
+    ({"core.bias_multiple": "1"}, "core.bias_multiple = '1' is not an integer"),
+    ({"core.bias_multiple": True}, "core.bias_multiple = True is not an integer"),
 ])
 def test_wrong_value_fails(tmp_path, changes, words):
     with pytest.raises(spec.SpecError, match=re.escape(words)):
@@ -208,14 +261,22 @@ def test_wrong_value_fails(tmp_path, changes, words):
     ("spec_garbled.toml", "spec_garbled.toml is not valid TOML"),
     ("spec_nokit.toml", "kit = 'nokit', and only sky130 is supported"),
     ("spec_bad_unit.toml", "pnp.units = ['w3p40', 'w1p00']"),
+    ("spec_core_window.toml", "core.current = '0.7 uA': w0p68 at 0.7 uA is outside its window"),
 ])
 def test_bad_files_fail(case, words):
     with pytest.raises(spec.SpecError, match=re.escape(words)):
         spec.read(CASES / case)
 
 
+def test_core_window_case_is_otherwise_valid(tmp_path):
+    path = tmp_path / "spec_case.toml"
+    path.write_text((CASES / "spec_core_window.toml").read_text().replace('"0.7 uA"', '"0.6 uA"'))
+    assert spec.read(path).core_current_a == 0.6e-6
+
+
 def test_single_unit_passes(tmp_path):
-    assert spec.read(write(tmp_path, {"pnp.units": ["w0p68"]})).units == ("w0p68",)
+    figures = spec.read(write(tmp_path, {"pnp.units": ["w0p68"], "core.unit": "w0p68", "core.current": "0.5 uA"}))
+    assert (figures.units, figures.core_unit) == (("w0p68",), "w0p68")
 
 
 def test_default_limits_equal_the_locked_ones():
