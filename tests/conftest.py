@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -15,4 +16,19 @@ def devices(tmp_path_factory):
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "ourgauge/layout/devices.tcl")],
                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+@pytest.fixture(scope="session")
+def built_core(tmp_path_factory):
+    """og_core built and netlisted by the tool's own commands, as the Makefile does."""
+    folder = tmp_path_factory.mktemp("built_core")
+    commands = [["-m", "ourgauge", "build", "specs/sky130_3v3.toml", "--out", folder / "design"],
+                ["-m", "ourgauge.schematic", "netlist", folder / "design", "--out", folder / "netlist"],
+                ["-m", "ourgauge.schematic", "netlist", folder / "design", "--cell", "og_core",
+                 "--ports", "VDD VSS VREF IBIAS", "--out", folder / "netlist"]]
+    for command in commands:
+        run = subprocess.run([sys.executable, *map(str, command)], cwd=ROOT, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+        assert run.returncode == 0, run.stdout + run.stderr
     return folder

@@ -2,15 +2,12 @@ import concurrent.futures
 import json
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from ourgauge import core, kit, ngspice
 
-ROOT = Path(__file__).resolve().parents[1]
 
 DESIGNS = {"w3p40": 1e-6, "w0p68": 0.5e-6}
 NEWTON_STEPS = 8
@@ -160,17 +157,9 @@ def _supply(netlist, transistors, resistors, celsius):
 
 
 @pytest.fixture(scope="module")
-def supply(tmp_path_factory):
+def supply(built_core):
     """og_core built and netlisted by the tool, and its supply current at both corners."""
-    folder = tmp_path_factory.mktemp("core_loop")
-    commands = [["-m", "ourgauge", "build", "specs/sky130_3v3.toml", "--out", folder / "design"],
-                ["-m", "ourgauge.schematic", "netlist", folder / "design", "--out", folder / "netlist"],
-                ["-m", "ourgauge.schematic", "netlist", folder / "design", "--cell", "og_core",
-                 "--ports", " ".join(core.PORTS), "--out", folder / "netlist"]]
-    for command in commands:
-        run = subprocess.run([sys.executable, *map(str, command)], cwd=ROOT, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL)
-        assert run.returncode == 0, run.stdout + run.stderr
+    folder = built_core
     predicted = json.loads((folder / "design/og_core.json").read_text())["predicted"]
     netlist = folder / "netlist/og_core.spice"
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(CORNERS), os.cpu_count() or 1)) as pool:

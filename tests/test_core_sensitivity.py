@@ -3,15 +3,11 @@ import json
 import os
 import re
 import statistics
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 from ourgauge import core, ngspice, resistor
 
-ROOT = Path(__file__).resolve().parents[1]
 
 # each case is a term of the tool, the way the schematic is perturbed and the size of the step
 CASES = {
@@ -105,17 +101,9 @@ def _simulate(deck):
 
 
 @pytest.fixture(scope="module")
-def design(tmp_path_factory):
+def design(built_core):
     """og_core built and netlisted by the tool, with its record."""
-    folder = tmp_path_factory.mktemp("core")
-    commands = [["-m", "ourgauge", "build", "specs/sky130_3v3.toml", "--out", folder / "design"],
-                ["-m", "ourgauge.schematic", "netlist", folder / "design", "--out", folder / "netlist"],
-                ["-m", "ourgauge.schematic", "netlist", folder / "design", "--cell", "og_core",
-                 "--ports", "VDD VSS VREF IBIAS", "--out", folder / "netlist"]]
-    for command in commands:
-        run = subprocess.run([sys.executable, *map(str, command)], cwd=ROOT, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL)
-        assert run.returncode == 0, run.stdout + run.stderr
+    folder = built_core
     record = json.loads((folder / "design/og_core.json").read_text())
     return record, (folder / "netlist/og_core.spice").read_text()
 
