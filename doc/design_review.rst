@@ -11,8 +11,8 @@ is built in both units (og_pnp8_w3p40 and og_pnp8_w0p68), and og_core is sized a
 schematic, without a layout.
 
 Cases 1 to 8 come from the first reading, 9 to 12 from the second, 13 and 14 from the landing of
-og_pnp8, 15 to 17 from the reading of the changed plan, and 18 to 21 from the simulations of
-og_core's schematic. Cases 9 to 12 were raised from the plan alone and have not been simulated here.
+og_pnp8, 15 to 17 from the reading of the changed plan, 18 to 21 from the simulations of
+og_core's schematic, and 22 from drawing its device cells. Cases 9 to 12 were raised from the plan alone and have not been simulated here.
 The failing figures of cases 19 to 21 come from runs of earlier versions of og_core during its
 sizing, whose decks are not kept; the figures after each fix come from the og_core landing's signoff
 run.
@@ -197,6 +197,20 @@ run.
      - The pull-up's gates are on VSS, and ten series devices of 0.5/20 µm hold its current at 160 to
        200 nA.
      - The core_psrr row at every corner.
+
+   * - 22
+     - The default core is far over the area budget before it is wired. Its devices hold 17,594 µm²
+       of gate, body and plate against about 12,000 to 13,000 µm² in the architecture's area budget,
+       and the cells that the kit's generators draw for them, each in its own guard ring, sum to
+       31,281 µm² with the 1,054 µm² array besides (python3 -m ourgauge.layout.core area on the
+       default design), more than the 30,000 µm² of the whole block. The
+       largest parts are R1 and R2 (74 segments, 11,340 µm² of cells), the input pair (7,353 µm²),
+       the sources (3,887 µm²) and the MIM (3,464 µm²).
+     - serious
+     - None in this landing. Shared guard rings (ten R segments in one ring take a third less), a
+       smaller input pair against the sigma budget, and a higher branch current, which shortens R1
+       and R2, are the levers; they belong to the layout step and the optimiser.
+     - The area row on og_vref, and in step 3 the tool's area against signoff's og_core area.
 
 σ(ΔVBE) of the arrays
 ---------------------

@@ -431,16 +431,8 @@ def predict(design, table=None, cards=None):
 
 
 def area(design):
-    """Drawn area of the devices, before wiring and spacing."""
-    total = 0.0
-    for name, group in design["groups"].items():
-        count = group["series"]
-        if name == "source":
-            count *= 2 * design["m1_fingers"] + design["m3_fingers"]
-        elif name in ("pair", "load"):
-            count *= 2
-        total += group["w"] * group["l"] * count
-    return total
+    """Gate, body and plate area of every device in the table, before wiring and spacing."""
+    return sum(device["w"] * device["l"] for device in devices(design) if "w" in device)
 
 
 # the cell's devices, in the form every view reads

@@ -45,6 +45,22 @@ The tool predicts VREF 1.2354 V, 22.3 ppm/K, 4.76 mV of sigma and 8.24 µA of su
 (12.07 µA at ff, 125 °C). core_drift_mc is out of reach with the kit's PNP mismatch model, which
 tilts the array's PTAT term (the design review, case 18); it stands pending with its best figure.
 
+### Device cells
+
+`python3 -m ourgauge.layout.core devices FOLDER` writes two Magic scripts that run in FOLDER as devices.tcl
+does. core_devices.tcl draws one cell for each distinct device of og_core with the kit's generators, one GDS
+each (og_dev_KIND_wW_lL, and the PNP unit og_dev_w3p40 for Q3 and its dummy). core_checks.tcl extracts every
+cell and then runs Magic's full rules on it, writing the counts to core_drc.tsv. Every MOS and resistor has
+the generator's guard ring, which ties the substrate (VSS) around the NMOS and the resistors and the well
+around the PMOS. A MOS is folded into the fingers that give the squarest cell while every inner strip stays
+within 15 µm of the ring (LU.2, LU.3), so the input pair has 6 fingers of 26.67 µm and the loads stay unfolded.
+CC is a 2 × 2 array of 27.4 µm plates, because the generator clamps a plate to 30 µm.
+
+Note that the generator leaves the fingers of a folded device unconnected and joins the plates of a MIM array
+only within a column, so the level above must strap them. Magic extracts a res_high_po segment as
+sky130_fd_pr__res_high_po_1p41 (or _0p35) with l alone, which sign-off matches with the schematic's
+sky130_fd_pr__res_high_po of that W, and which the kit's combined models simulate as the same card.
+
 `make design` copies the generated schematics, symbols, benches, hand figures (design/og_pnp8.json)
 and og_core's table (design/og_core.json) into design/, and the kit tables into ourgauge/data/,
 where they are committed. Sign-off compares the
@@ -60,6 +76,7 @@ committed copies with the ones just built.
 | ourgauge.compare | `python3 -m ourgauge.compare JSON VALUES` | fails unless og_core's predicted VREF and drift lie within 2 % and 10 ppm/K of the signoff figures at tt |
 | ourgauge.bipolar | | VEB, beta, dVBE and its sigma, the slopes of VEB and the current window of each unit |
 | ourgauge.layout.pnp8 | `python3 -m ourgauge.layout.pnp8 UNIT DEVICE_GDS OUT_GDS` | places and wires an 8:1 array |
+| ourgauge.layout.core | `python3 -m ourgauge.layout.core devices FOLDER`, `area FOLDER` | the Magic scripts that draw and check og_core's device cells, and the cells' summed area |
 | ourgauge.layout.centroid | `python3 -m ourgauge.layout.centroid GDS ...` | fails unless Q1 lies on the centroid of Q2 within 0.01 um and every Q2 unit is its neighbour |
 
 ## Tools
