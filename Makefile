@@ -16,10 +16,11 @@ NETLISTS = $(UNITS:%=$(NETLIST)/og_pnp8_%.spice) $(NETLIST)/og_core.spice
 DEVICES = $(UNITS:%=$(GDS)/devices/og_dev_%.gds)
 ARRAYS = $(UNITS:%=$(GDS)/og_pnp8_%.gds)
 SOURCES = $(wildcard ourgauge/*.py)
+LAYOUT_SOURCES = $(wildcard ourgauge/layout/*.py)
 
 .PHONY: all test design centroid clean
 
-all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS) $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv centroid
+all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS) $(GDS)/og_core.gds $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv centroid
 
 # kit table from the kit's own cards
 $(DESIGN)/pnp_tt.tsv: ourgauge/kit.py ourgauge/ngspice.py
@@ -45,8 +46,13 @@ $(DEVICES) &: ourgauge/layout/devices.tcl
 $(GDS)/og_pnp8_%.gds: $(GDS)/devices/og_dev_%.gds ourgauge/layout/pnp8.py ourgauge/kit.py
 	$(PYTHON) -m ourgauge.layout.pnp8 $* $< $@
 
-centroid: $(ARRAYS)
+# og_core: its device cells from the kit's generators, then its blocks, rows and channel
+$(GDS)/og_core.gds: $(DESIGN)/og_core.json $(ARRAYS) $(LAYOUT_SOURCES)
+	$(PYTHON) -m ourgauge.layout.core $(GDS)/core_devices $(GDS) $@ --design $(DESIGN)/og_core.json
+
+centroid: $(ARRAYS) $(GDS)/og_core.gds
 	$(PYTHON) -m ourgauge.layout.centroid $(ARRAYS)
+	$(PYTHON) -m ourgauge.layout.centroid --cell 'og_pnp8_*' $(GDS)/og_core.gds
 
 # committed copies of the generated views
 design: $(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv
@@ -59,7 +65,8 @@ design: $(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/og_vref.toml
-	$(PYTHON) -m ourgauge.compare design/og_core.json build/signoff/og_vref/spec/values.csv
+	$(PYTHON) -m ourgauge.compare design/og_core.json build/signoff/og_vref/spec/values.csv --netlist layout \
+		--report build/signoff/og_vref/report.json
 
 clean:
 	rm -rf build

@@ -7,12 +7,12 @@ changed plan as a whole. Every case below names the circuit or check that fails,
 failure is, what was changed, and the test, signoff row or run that covers it. No limit was eased.
 Where the part concerned is not built yet, the cover is the step of the architecture's order of work
 that builds it, and the case stands in signoff/pending through that part's row. At present og_pnp8
-is built in both units (og_pnp8_w3p40 and og_pnp8_w0p68), and og_core is sized and drawn as a
-schematic, without a layout.
+is built in both units (og_pnp8_w3p40 and og_pnp8_w0p68), and og_core is sized, laid out and judged
+after extraction.
 
 Cases 1 to 8 come from the first reading, 9 to 12 from the second, 13 and 14 from the landing of
 og_pnp8, 15 to 17 from the reading of the changed plan, 18 to 21 from the simulations of
-og_core's schematic, and 22 from drawing its device cells. Cases 9 to 12 were raised from the plan alone and have not been simulated here.
+og_core's schematic, 22 from drawing its device cells, and 23 from its layout. Cases 9 to 12 were raised from the plan alone and have not been simulated here.
 The failing figures of cases 19 to 21 come from runs of earlier versions of og_core during its
 sizing, whose decks are not kept; the figures after each fix come from the og_core landing's signoff
 run.
@@ -170,10 +170,13 @@ run.
        25.8 ppm/K; with it, 36 to 39 ppm/K against the 36 of core_drift_mc (39.15 ppm/K at tt sample
        16 in the og_core landing's signoff run).
      - serious
-     - None in this landing. Larger sources (0.1 %) and finer R1/R2 segments leave the worst sample
+     - None. Larger sources (0.1 %) and finer R1/R2 segments leave the worst sample
        at 36 to 37 ppm/K. Removing the term needs more PNP units per side or curvature correction,
-       a change to the plan that needs its own review.
-     - The core_drift_mc row, which stands pending on the schematic with its best figure.
+       a change to the plan that needs its own review. On the extracted layout the row is met, at
+       35.47 ppm/K (tt sample 40, og_core layout landing's signoff run), because the extracted
+       netlist orders its devices differently and so draws other samples. The spread is unchanged,
+       so the row holds by about 0.5 ppm/K on these seeds and may fail on others.
+     - The core_drift_mc row on the extracted netlist.
    * - 19
      - The amplifier's tail and second-stage load mirror VG, so VG, the second stage and the master
        sink form a loop of positive feedback once the first stage saturates. With a strong start-up
@@ -199,18 +202,30 @@ run.
      - The core_psrr row at every corner.
 
    * - 22
-     - The default core is far over the area budget before it is wired. Its devices hold 17,594 µm²
-       of gate, body and plate against about 12,000 to 13,000 µm² in the architecture's area budget,
-       and the cells that the kit's generators draw for them, each in its own guard ring, sum to
-       31,281 µm² with the 1,054 µm² array besides (python3 -m ourgauge.layout.core area on the
-       default design), more than the 30,000 µm² of the whole block. The
-       largest parts are R1 and R2 (74 segments, 11,340 µm² of cells), the input pair (7,353 µm²),
-       the sources (3,887 µm²) and the MIM (3,464 µm²).
+     - The default core is far over the area budget. Its devices hold 17,594 µm² of gate, body and
+       plate against about 12,000 to 13,000 µm² in the architecture's area budget. Drawn as six
+       blocks in two rows, og_core is 308.70 × 142.63 µm, 44,030 µm² (signoff's og_core.area_um2 in
+       the og_core layout landing's run), more than the 30,000 µm² of the whole block. The blocks
+       hold 10,244 µm² for the input pair, 8,852 for R1, R2 and RZ, 5,687 for the sources, 4,498 for
+       the NMOS devices, 3,795 for CC and RG and 1,653 for the array with Q3.
      - serious
-     - None in this landing. Shared guard rings (ten R segments in one ring take a third less), a
-       smaller input pair against the sigma budget, and a higher branch current, which shortens R1
-       and R2, are the levers; they belong to the layout step and the optimiser.
-     - The area row on og_vref, and in step 3 the tool's area against signoff's og_core area.
+     - In part. R1 and R2 share one guard ring (76 segments, 7,492 µm² of cell against 11,340 as
+       single cells) and RZ lies beside them. The rest needs a smaller input pair against the sigma
+       budget and a higher branch current, which shortens R1 and R2; both belong to the optimiser.
+     - The area row on og_vref, and compare's area line (predicted 45,269 µm², +2.8 %).
+   * - 23
+     - Magic's resistance extraction of og_core (parasitics = "rc") gives 35,088 resistors, 25,293 of
+       them on VDD and 8,023 on VSS, most above 100 kΩ through the tap rings, up to 1e15 Ω. ngspice
+       then steps gmin at every temperature of the drift bench. On an earlier floorplan each drift run
+       had reached 7 of its 34 temperatures after about 4 minutes, so the 85 drift runs of a signoff
+       run would take hours.
+     - moderate
+     - og_core is extracted with parasitics = "c". R1's links carry about 13 Ω of met3 and vias in
+       its 54.4 kΩ (0.02 %, about 0.3 ppm/K of tilt through R2/R1), estimated from the kit's sheet and
+       via resistances, not extracted.
+     - The op bench on the "rc" netlist at tt, run once outside CI with signoff sim on a copy of the
+       configuration: VREF 1.23543 V against 1.23536 V with "c", IBIAS ratio 1.0885 against 1.0918,
+       sigma 3.83 mV in both.
 
 σ(ΔVBE) of the arrays
 ---------------------

@@ -66,7 +66,8 @@ def show_core(design):
             f"  predicted VREF {predicted['vref_v']:.4f} V, drift {predicted['drift_ppm_per_k']:.1f} ppm/K "
             f"(rounding {counts['rounding_ppm']:.2f}), sigma {predicted['sigma_v'] * 1e3:.2f} mV, "
             f"current {predicted['current_tt_a'] * 1e6:.2f} uA at tt and {predicted['current_ff_hot_a'] * 1e6:.2f} uA "
-            f"at ff 125 C, device area {predicted['area_um2']:.0f} um2"]
+            f"at ff 125 C, device area {predicted['device_area_um2']:.0f} um2, "
+            f"cell area with wiring {predicted['area_um2']:.0f} um2"]
     least = min(design["headroom"], key=lambda stack: stack["margin"])
     rows.append(f"  least headroom: {least['name']} at {least['corner']}, {least['margin'] * 1e3:.0f} mV")
     return "\n".join(rows)

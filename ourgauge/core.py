@@ -426,8 +426,14 @@ def predict(design, table=None, cards=None):
         "sigma_v": sigma,
         "sigma_terms": terms,
         "tilt_ppm_per_k": tilts(design, table, cards),
-        "area_um2": area(design),
+        "device_area_um2": area(design),
+        "area_um2": _cell_area(design),
     }
+
+
+def _cell_area(design):
+    from ourgauge import area as cells
+    return cells.predict(design)
 
 
 def area(design):

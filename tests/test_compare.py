@@ -30,10 +30,10 @@ def test_drift_just_inside_and_past_the_limit(tmp_path, drift, passed):
 
 
 def test_figures_are_read_at_the_typical_corner_on_the_named_netlist(tmp_path):
-    rows = ["vref,ss_cold,1.30,V,schematic", "vref,tt,1.2354,V,schematic", "vref,tt,1.10,V,extracted",
+    rows = ["vref,ss_cold,1.30,V,schematic", "vref,tt,1.2354,V,schematic", "vref,tt,1.10,V,layout",
             "core_drift,tt,22.3,ppm/K,schematic", "core_drift,ff_hot,50,ppm/K,schematic"]
     assert compare.measured(_files(tmp_path, rows=rows)[1]) == (1.2354, 22.3)
-    assert compare.measured(_files(tmp_path, rows=rows + ["core_drift,tt,25,ppm/K,extracted"])[1], "extracted") == (1.10, 25.0)
+    assert compare.measured(_files(tmp_path, rows=rows + ["core_drift,tt,25,ppm/K,layout"])[1], "layout") == (1.10, 25.0)
 
 
 def test_the_line_names_both_figures_and_their_sense(tmp_path):
@@ -73,3 +73,52 @@ def test_pass_prints_both_lines(tmp_path, capsys):
     assert compare.main([str(design), str(values)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert len(out) == 3 and out[-1] == "compare: pass"
+
+
+def _area(tmp_path, predicted, drawn):
+    design, values = _files(tmp_path)
+    table = json.loads(design.read_text())
+    table["predicted"]["area_um2"] = predicted
+    design.write_text(json.dumps(table))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"og_core.area_um2": drawn}}))
+    return design, values, report
+
+
+@pytest.mark.parametrize("predicted, passed", [(11490, True), (11510, False), (8510, True), (8490, False)])
+def test_area_just_inside_and_past_the_limit(tmp_path, predicted, passed):
+    design, values, report = _area(tmp_path, predicted, 10000)
+    lines, result = compare.compare(design, values, report=report)
+    assert result is passed, lines
+
+
+def test_area_line_gives_its_sense(tmp_path):
+    design, values, report = _area(tmp_path, 45269, 52001)
+    lines, result = compare.compare(design, values, report=report)
+    assert result is True
+    assert lines[-1] == "og_core area: predicted 45269 um2, signoff 52001 um2, -12.9 % (limit 15 %)"
+
+
+@pytest.mark.parametrize("figures, words", [
+    ({}, "no figure og_core.area_um2"),
+    ({"og_core.area_um2": "big"}, "is not an area"),
+    ({"og_core.area_um2": 0}, "is not an area"),
+])
+def test_missing_or_garbled_area_fails(tmp_path, capsys, figures, words):
+    design, values, report = _area(tmp_path, 45269, 52001)
+    report.write_text(json.dumps({"figures": figures}))
+    assert compare.main([str(design), str(values), "--report", str(report)]) == 1
+    assert words in capsys.readouterr().out
+
+
+def test_missing_report_or_prediction_fails(tmp_path, capsys):
+    design, values, report = _area(tmp_path, 45269, 52001)
+    assert compare.main([str(design), str(values), "--report", str(tmp_path / "none.json")]) == 1
+    assert "no signoff report" in capsys.readouterr().out
+    report.write_text("{")
+    assert compare.main([str(design), str(values), "--report", str(report)]) == 1
+    assert "no figure" in capsys.readouterr().out
+    design, values = _files(tmp_path)
+    report.write_text(json.dumps({"figures": {"og_core.area_um2": 52001}}))
+    assert compare.main([str(design), str(values), "--report", str(report)]) == 1
+    assert "no predicted area_um2" in capsys.readouterr().out

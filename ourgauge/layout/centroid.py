@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import fnmatch
 import itertools
 import math
 import sys
@@ -78,13 +79,23 @@ class Pin:
         return f"({self.point.x * DBU:.3f}, {self.point.y * DBU:.3f}) um"
 
 
-def _read(path):
+def _read(path, pattern=None):
     layout = read_gds(path, CentroidError)
     tops = list(layout.top_cells())
     if len(tops) != 1:
         names = ", ".join(sorted(cell.name for cell in tops)) or "none"
         raise CentroidError(f"{path}: {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
+    if pattern is None:
+        return layout, tops[0]
+
+    # an array embedded in a larger cell is checked as that cell holds it
+    found = [cell for cell in layout.each_cell() if fnmatch.fnmatchcase(cell.name, pattern)]
+    if len(found) != 1:
+        names = ", ".join(sorted(cell.name for cell in found)) or "none"
+        raise CentroidError(f"{path}: {len(found)} cells match {pattern} ({names}), expected one")
+    if found[0].cell_index() != tops[0].cell_index() and found[0].cell_index() not in set(tops[0].called_cells()):
+        raise CentroidError(f"{path}: {found[0].name} is not placed in {tops[0].name}")
+    return layout, found[0]
 
 
 def _trace(layout, top):
@@ -254,8 +265,8 @@ def _centre(top, emitters, q1, q2, result):
     return centred and result.neighbours, text
 
 
-def _measure(path, result):
-    layout, top = _read(path)
+def _measure(path, result, pattern=None):
+    layout, top = _read(path, pattern)
     result.cell = top.name
     netlist, layers, bases = _trace(layout, top)
     emitters = _emitters(top, netlist, layers)
@@ -272,10 +283,10 @@ def _measure(path, result):
     result.message = f"{top.name}: " + "; ".join(parts)
 
 
-def check(path):
+def check(path, pattern=None):
     result = Result(Path(path))
     try:
-        _measure(path, result)
+        _measure(path, result, pattern)
     except CentroidError as error:
         result.passed = False
         result.message = str(error)
@@ -288,8 +299,9 @@ def check(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ourgauge.layout.centroid")
     parser.add_argument("gds", nargs="+")
+    parser.add_argument("--cell", help="check the one cell matching this pattern, placed in each gds's top cell")
     args = parser.parse_args(argv)
-    results = [check(path) for path in args.gds]
+    results = [check(path, args.cell) for path in args.gds]
     for result in results:
         print(result.message)
     failed = [result.cell or str(result.path) for result in results if not result.passed]

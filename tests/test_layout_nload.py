@@ -1,0 +1,221 @@
+import copy
+import json
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ourgauge import core
+from ourgauge.layout import core_nload, draw
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return json.loads((ROOT / "design/og_core.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def drawn(design, tmp_path_factory):
+    """The block built from Magic's device cells, written with its pin labels and extracted flat."""
+    folder = tmp_path_factory.mktemp("nload")
+    layout = draw.draw_devices(core_nload.devices(design), folder / "devices")
+    block = core_nload.build(layout, design)
+    gds = draw.write_block(block, folder / f"{core_nload.CELL}.gds")
+    # the layout goes along because klayout frees a cell with its layout
+    return folder, layout, block, draw.extract(gds, core_nload.CELL, folder / "extract")
+
+
+def _extracted(text):
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("X") and words[5] == MODEL:
+            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            found.append({"pins": dict(zip("DGSB", words[1:5])), "w": float(values["w"]), "l": float(values["l"])})
+    return found
+
+
+def _size(device):
+    return round(device["w"], 3), round(device["l"], 3)
+
+
+def _match(expected, found, labels):
+    """A net map under which each expected device is one found device, source and drain either way round."""
+    def extend(mapping, pairs):
+        mapping = dict(mapping)
+        for net, other in pairs:
+            if net in mapping:
+                if mapping[net] != other:
+                    return None
+            elif other in mapping.values():
+                return None
+            else:
+                mapping[net] = other
+        return mapping
+
+    def search(index, mapping, free):
+        if index == len(expected):
+            return mapping
+        device = expected[index]
+        for position, candidate in enumerate(free):
+            if _size(candidate) != _size(device):
+                continue
+            for drain, source in (("D", "S"), ("S", "D")):
+                pairs = [(device["pins"][key], candidate["pins"][other])
+                         for key, other in (("G", "G"), ("B", "B"), ("D", drain), ("S", source))]
+                extended = extend(mapping, pairs)
+                if extended is not None:
+                    result = search(index + 1, extended, free[:position] + free[position + 1:])
+                    if result is not None:
+                        return result
+        return None
+
+    return search(0, {label: label for label in labels}, found)
+
+
+def _nfets(design):
+    return [device for device in core.devices(design) if device["kind"] == "nfet"]
+
+
+def test_extracted_sizes_and_dummies(design, drawn):
+    _, _, _, text = drawn
+    found = _extracted(text)
+    dummies = [device for device in found if len(set(device["pins"].values())) == 1]
+    assert len(dummies) == 4
+    assert {device["pins"]["D"] for device in dummies} == {"VSS"}
+    active = [device for device in found if device not in dummies]
+    assert Counter(map(_size, active)) == Counter(map(_size, _nfets(design)))
+
+
+def test_extracted_devices_on_their_nets(design, drawn):
+    _, _, block, text = drawn
+    active = [device for device in _extracted(text) if len(set(device["pins"].values())) > 1]
+    mapping = _match(_nfets(design), active, {net for net, _ in block.pins})
+    assert mapping is not None
+    # chain-internal nodes are free, but each must be a net of its own
+    assert len(set(mapping.values())) == len(mapping)
+
+
+def test_pins(design, drawn):
+    _, _, block, _ = drawn
+    nets = [net for net, _ in block.pins]
+    assert len(nets) == len(set(nets))
+    ends = {net for chain in core_nload.chains(design).values() for net in (chain.source, chain.drain, chain.gate)}
+    assert set(nets) == ends == {"VSS", "d1", "o1", "o2", "vg", "gn", "s", "VREF"}
+    assert block.cell.bbox().bottom == 0
+
+
+def test_band_holds_only_pin_stubs(drawn):
+    _, _, block, _ = drawn
+    layout = block.cell.layout()
+    band = db.Region(db.Box(block.cell.bbox().left, 0, block.cell.bbox().right, core_nload.PIN_BAND))
+    half = draw.PIN_WIDTH // 2
+    stubs = db.Region([db.Box(x - half, 0, x + half, core_nload.PIN_BAND) for _, x in block.pins])
+    met2 = layout.layer(*draw.LAYERS["met2"])
+    for index in layout.layer_indexes():
+        inside = db.Region(block.cell.begin_shapes_rec(index)) & band
+        if index == met2:
+            assert (inside - stubs).is_empty()
+            assert (stubs - inside).is_empty()
+        else:
+            assert inside.is_empty(), layout.get_info(index)
+
+
+def test_quad_is_common_centroid(design):
+    diode, output = core_nload.LOAD
+    centres = {}
+    for (column, row), (name, _) in core_nload.QUAD.items():
+        centres.setdefault(name, []).append((column, row))
+    for name in (diode, output):
+        (c0, r0), (c1, r1) = centres[name]
+        assert c0 != c1 and r0 != r1
+    assert [sum(axis) for axis in zip(*centres[diode])] == [sum(axis) for axis in zip(*centres[output])]
+    found = core_nload.chains(design)
+    assert sorted(core_nload.QUAD.values()) == sorted((name, index) for name in core_nload.LOAD
+                                                      for index in range(len(found[name].devices)))
+
+
+def test_missing_device_cell(design, drawn):
+    folder, _, _, _ = drawn
+    names = [name for name, _, _ in core_nload.devices(design)]
+    layout = draw.read_devices(folder / "devices", names[:-1])
+    with pytest.raises(draw.DrawError, match=f"no device cell {names[-1]}"):
+        core_nload.build(layout, design)
+
+
+def test_load_of_three_in_series(design):
+    longer = copy.deepcopy(design)
+    longer["groups"]["load"]["series"] = 3
+    with pytest.raises(draw.DrawError, match="two devices in series"):
+        core_nload.devices(longer)
+
+
+def test_nets_that_meet_raise():
+    layout = db.Layout()
+    cell = layout.create_cell("crossing")
+    net = core_nload.Nets(cell)
+    net("a")
+    draw.wire(cell, "met2", 0, 0, 5000, 0)
+    net("b")
+    draw.wire(cell, "met2", 2000, -2000, 2000, 2000)
+    with pytest.raises(draw.DrawError, match="met2 of a and b"):
+        net.check()
+
+
+def test_resized_design(design, tmp_path):
+    # og_core scales its nfet widths with the bias current, so the block is drawn again at twice the current
+    larger = copy.deepcopy(design)
+    larger["groups"]["load"]["w"] *= 2
+    larger["groups"]["sink"]["w"] *= 2
+    layout = draw.draw_devices(core_nload.devices(larger), tmp_path / "devices")
+    block = core_nload.build(layout, larger)
+    gds = draw.write_block(block, tmp_path / f"{core_nload.CELL}.gds")
+    found = _extracted(draw.extract(gds, core_nload.CELL, tmp_path / "extract"))
+    active = [device for device in found if len(set(device["pins"].values())) > 1]
+    assert _match(_nfets(larger), active, {net for net, _ in block.pins}) is not None
+
+
+def _table(monkeypatch, change):
+    """core.devices patched to hand every reader the table as change leaves it."""
+    original = core.devices
+    monkeypatch.setattr(core, "devices", lambda design, startup=True: change(original(design, startup)))
+    return original
+
+
+def test_block_without_startup(design, monkeypatch, tmp_path):
+    full = _table(monkeypatch, lambda table: [device for device in table if device["part"] != "startup"])
+    startup = [device for device in full(design) if device["part"] == "startup" and device["kind"] == "nfet"]
+    assert {core_nload._prefix(device["name"])[0] for device in startup} == {core_nload.SWITCH, core_nload.KICK}
+    layout = draw.draw_devices(core_nload.devices(design), tmp_path / "devices")
+    block = core_nload.build(layout, design)
+    nets = [net for net, _ in block.pins]
+    assert len(nets) == len(set(nets))
+    assert set(nets) == {"VSS", "d1", "o1", "o2", "vg", "gn"}
+
+    gds = draw.write_block(block, tmp_path / f"{core_nload.CELL}.gds")
+    found = _extracted(draw.extract(gds, core_nload.CELL, tmp_path / "extract"))
+    assert not set(map(_size, startup)) & set(map(_size, found))
+    dummies = [device for device in found if len(set(device["pins"].values())) == 1]
+    assert len(dummies) == 4
+    active = [device for device in found if device not in dummies]
+    assert Counter(map(_size, active)) == Counter(map(_size, _nfets(design)))
+    mapping = _match(_nfets(design), active, set(nets))
+    assert mapping is not None
+    assert len(set(mapping.values())) == len(mapping)
+
+
+@pytest.mark.parametrize("dropped, message", [
+    ({core_nload.SWITCH}, f"no {core_nload.SWITCH}"),
+    ({core_nload.KICK}, f"no {core_nload.KICK}"),
+    ({core_nload.SWITCH, core_nload.KICK}, f"no {core_nload.SWITCH}, {core_nload.KICK}"),
+])
+def test_part_of_startup_raises(design, monkeypatch, dropped, message):
+    # the pull-up stays in the table, so og_core still has a start-up circuit and its nfets must be drawn
+    _table(monkeypatch, lambda table: [device for device in table
+                                       if core_nload._prefix(device["name"])[0] not in dropped])
+    with pytest.raises(draw.DrawError, match=message):
+        core_nload.devices(design)
