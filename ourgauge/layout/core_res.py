@@ -17,7 +17,7 @@ BAND = 1500
 CLEARANCE = 300
 SIDE = 1500
 # the vias and met3 of R1's links add to R1 alone and lower R2/R1, so its stacks fill the pad's width and its met3
-# is as wide as they are tall (about 13 ohm in the default design's 54 kohm, 0.02 %)
+# is as wide as they are tall (about 13 ohm in the default design's 54 kohm by a hand estimate, 0.02 %)
 STACK = 1000
 HOP = 400
 RUN = 1000
