@@ -42,7 +42,7 @@ run, with those of the schematic from the og_core landing's run:
 | startup | ≤ 1 % of the operating point | 0.0044 % | fs | 0.0017 % |
 | ibias | 0.6 to 1.8 times k I | 0.77 to 1.60 | ss_cold, ff_hot | 0.77 to 1.60 |
 
-The wiring's capacitance (3,396 fF, signoff's og_core.wiring_fF) takes about 5° of phase margin. The
+The extracted capacitance, of the wiring (3,396 fF, signoff's og_core.wiring_fF) and of the drawn junctions, takes about 5° of phase margin. The
 mismatch rows draw other samples after extraction, because the extracted netlist orders its devices
 differently. core_drift_mc is met on these seeds by 0.5 ppm/K only: the kit's PNP mismatch model
 tilts the array's PTAT term (the design review, case 18), and the schematic's seeds found two samples
