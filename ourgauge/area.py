@@ -13,11 +13,12 @@ RES_X = 1.55
 RES_Y = 5.71
 MIM_X = 2.46
 MIM_Y = 1.60
+# the generator clamps a plate to its wmax and lmax, so a larger cap is drawn as an array of equal plates
 MIM_SIDE = 30.0
 # the 8:1 array: five unit pitches and one ring; the pitch is the generator's xstep
 PNP_PITCH = {"w3p40": 6.44, "w0p68": 3.72}
 PNP_UNIT = {"w3p40": 6.70, "w0p68": 3.98}
-# an inner strip of a folded device stays within reach of its ring (LU.2, LU.3)
+# an inner strip of a wider finger would lie beyond the 15 um of LU.2 and LU.3 from the ring's contacts
 FINGER_LIMIT = 27.0
 MOS_MIN_W = 0.42
 # wiring, spacing and the channel on top of the cells, as the area budget of the plan counts them

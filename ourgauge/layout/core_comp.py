@@ -7,7 +7,7 @@ import math
 
 import klayout.db as db
 
-from ourgauge import core
+from ourgauge import area, core
 from ourgauge.layout import draw
 
 CELL = "og_core_comp"
@@ -17,8 +17,7 @@ BAND = 1500
 PLATE_CLEAR = 1200 + 140
 # offset of a terminal via from the end of its contact pad
 PAD_END = 160
-# the generator clamps a plate to its wmax and lmax, so a larger cap is drawn as an array of equal plates
-MIM_SIDE = 30.0
+MIM_SIDE = area.MIM_SIDE
 
 
 def _grid(value):

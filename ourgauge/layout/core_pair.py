@@ -2,15 +2,13 @@
 
 import klayout.db as db
 
-from ourgauge import core
+from ourgauge import area, core
 from ourgauge.layout import draw
 
 CELL = "og_core_pair"
 HALVES = 2
-MIN_FINGER = 0.42
-
-# an inner strip of a wider finger would lie beyond the 15 um of LU.2 and LU.3 from the ring's contacts
-FINGER_LIMIT = 27.0
+MIN_FINGER = area.MOS_MIN_W
+FINGER_LIMIT = area.FINGER_LIMIT
 
 # only the pin stubs may enter the band above the pin edge
 BAND = 1500
@@ -85,8 +83,8 @@ class _Placed:
         placed = self.trans * db.Point(x, y)
         return draw.um(placed.x / 1000), draw.um(placed.y / 1000)
 
-    def box(self, layer, area):
-        placed = self.trans * area
+    def box(self, layer, shape):
+        placed = self.trans * shape
         draw.box(self.block, layer, placed.left, placed.bottom, placed.right, placed.top)
 
     def strip_x(self, index):
