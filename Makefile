@@ -20,7 +20,7 @@ LAYOUT_SOURCES = $(wildcard ourgauge/layout/*.py)
 
 .PHONY: all test design centroid clean
 
-all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS) $(GDS)/og_core.gds $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv centroid
+all: $(SCHEMATICS) $(NETLISTS) $(ARRAYS) $(GDS)/og_core.gds $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv $(DESIGN)/body_table.tsv centroid
 
 # kit table from the kit's own cards
 $(DESIGN)/pnp_tt.tsv: ourgauge/kit.py ourgauge/ngspice.py
@@ -30,8 +30,12 @@ $(DESIGN)/pnp_tt.tsv: ourgauge/kit.py ourgauge/ngspice.py
 $(DESIGN)/mos_table.tsv: ourgauge/mos.py ourgauge/ngspice.py
 	$(PYTHON) -m ourgauge.mos table $@
 
+# body effect of the pfet, for the cascodes whose wells sit on VDD
+$(DESIGN)/body_table.tsv: ourgauge/mos.py ourgauge/ngspice.py
+	$(PYTHON) -m ourgauge.mos body $@
+
 # schematics, symbols, benches, hand figures and the sized core
-$(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json &: $(SPEC) $(SOURCES) ourgauge/data/pnp_tt.tsv ourgauge/data/mos_table.tsv
+$(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json &: $(SPEC) $(SOURCES) ourgauge/data/pnp_tt.tsv ourgauge/data/mos_table.tsv ourgauge/data/body_table.tsv
 	$(PYTHON) -m ourgauge build $(SPEC) --out $(DESIGN)
 
 $(NETLISTS) &: $(SCHEMATICS) $(SYMBOLS) ourgauge/schematic.py
@@ -55,12 +59,13 @@ centroid: $(ARRAYS) $(GDS)/og_core.gds
 	$(PYTHON) -m ourgauge.layout.centroid --cell 'og_pnp8_*' $(GDS)/og_core.gds
 
 # committed copies of the generated views
-design: $(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv
+design: $(SCHEMATICS) $(SYMBOLS) $(CORE_BENCHES) $(DESIGN)/benches/og_pnp8.sp $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json $(DESIGN)/pnp_tt.tsv $(DESIGN)/mos_table.tsv $(DESIGN)/body_table.tsv
 	mkdir -p design/benches
 	cp $(SCHEMATICS) $(SYMBOLS) $(DESIGN)/og_pnp8.json $(DESIGN)/og_core.json design/
 	cp $(DESIGN)/benches/og_pnp8.sp $(CORE_BENCHES) design/benches/
 	cp $(DESIGN)/pnp_tt.tsv ourgauge/data/pnp_tt.tsv
 	cp $(DESIGN)/mos_table.tsv ourgauge/data/mos_table.tsv
+	cp $(DESIGN)/body_table.tsv ourgauge/data/body_table.tsv
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -12,10 +12,12 @@ after extraction.
 
 Cases 1 to 8 come from the first reading, 9 to 12 from the second, 13 and 14 from the landing of
 og_pnp8, 15 to 17 from the reading of the changed plan, 18 to 21 from the simulations of
-og_core's schematic, 22 from drawing its device cells, and 23 from its layout. Cases 9 to 12 were raised from the plan alone and have not been simulated here.
+og_core's schematic, 22 from drawing its device cells, 23 from its layout, and 24 to 28 from the
+review of the plan after og_core was laid out (its cases 18 to 22). Cases 9 to 12 were raised from the plan alone and have not been simulated here.
 The failing figures of cases 19 to 21 come from runs of earlier versions of og_core during its
 sizing, whose decks are not kept; the figures after each fix come from the og_core landing's signoff
-run.
+run. The figures after the fixes of cases 24 to 28 come from the signoff run of the landing that
+brought in the current ratio p and the cascode bias (the p landing).
 
 .. list-table:: Cases of the design review
    :header-rows: 1
@@ -170,13 +172,10 @@ run.
        25.8 ppm/K; with it, 36 to 39 ppm/K against the 36 of core_drift_mc (39.15 ppm/K at tt sample
        16 in the og_core landing's signoff run).
      - serious
-     - None. Larger sources (0.1 %) and finer R1/R2 segments leave the worst sample
-       at 36 to 37 ppm/K. Removing the term needs more PNP units per side or curvature correction,
-       a change to the plan that needs its own review. On the extracted layout the row is met, at
-       35.47 ppm/K (tt sample 40, og_core layout landing's signoff run), because the extracted
-       netlist orders its devices differently and so draws other samples. The spread is unchanged,
-       so the row holds by about 0.5 ppm/K on these seeds and may fail on others.
-     - The core_drift_mc row on the extracted netlist.
+     - At first none: larger sources (0.1 %) and finer R1/R2 segments left the worst sample at 36 to
+       37 ppm/K, and on the extracted layout the row held at 35.47 ppm/K (tt sample 40, og_core layout
+       landing's signoff run) by about 0.5 ppm/K. Case 26 cuts the gain G that carries the term.
+     - The core_drift_mc row on the extracted netlist, and the tool's tilt test of case 26.
    * - 19
      - The amplifier's tail and second-stage load mirror VG, so VG, the second stage and the master
        sink form a loop of positive feedback once the first stage saturates. With a strong start-up
@@ -226,6 +225,69 @@ run.
      - The op bench on the "rc" netlist at tt, run once outside CI with signoff sim on a copy of the
        configuration: VREF 1.23543 V against 1.23536 V with "c", IBIAS ratio 1.0885 against 1.0918,
        sigma 3.83 mV in both.
+
+   * - 24
+     - res_generic_nd and res_high_po segments do not track over the corners. At 27 °C their ratio
+       moves −5.6 % at ss with high resistors and +8.1 % at ff with low ones (1.41 µm nd), so a
+       curvature correction that puts nd segments in R2 (f = 0.45) moves R2/R1 by −2.5 and +3.7 %.
+       Tuned at tt that core drifts 46 ppm/K at ss and 67 at ff, and at f = 0.55 VREF is 1.1445 V at
+       ss, −40 °C.
+     - serious
+     - No nd correction. R1 and R2 are one resistor type, res_high_po, and a curvature correction
+       must use like devices and take its own review.
+     - The core tests refuse an R1 and R2 of different types in both orders (res_high_po with
+       res_xhigh_po, and with res_generic_nd) before any other check of the type.
+   * - 25
+     - res_generic_nd is a subcircuit with two pw2nd diodes to its body. Thirty segments of 1.41 ×
+       100 µm leak 0.06 nA at 25 °C, 4.3 nA at 85 °C and 122 nA at 125 °C, 10 % of Q3's current, and
+       the best drift at tt becomes 84 ppm/K.
+     - serious
+     - No junction-isolated resistor in R1 or R2.
+     - The core tests refuse res_generic_nd for R2 beside res_high_po, and alone.
+   * - 26
+     - The kit scales each W3p40 unit's XTI with its IS draw (xti = 5 (1 + mm_is)), so Q1's draw
+       turns its VEB over temperature, and the gain G = (VREF − VEB3)/ΔVBE of about 10.4 carries
+       that to VREF. The plan quotes +10.5 and −9.1 ppm/K of tilt at ±1σ of Q1 alone. The landed tool
+       booked Q1's tilt as 0.157 ppm/K, and 200 samples of the extracted og_core on new seeds
+       (20261225 to 20261324) drifted 25.7 ppm/K on average with a worst of 36.65, over the 36 of
+       core_drift_mc.
+     - serious
+     - Q1 runs at p times Q2's current, M1 of p times M2's fingers, so ΔVBE = VT ln(8p) and G falls
+       as ln 8 / ln(8p). The tool books Q1's card draw (IS and XTI together), its BF draw, the eight
+       Q2 units, Q3, M2, M3, R2/R1 and the amplifier offset as tilt terms, draws 20 sets of 200 dies
+       from them at fixed seeds, and refuses a design whose median worst die exceeds 34 ppm/K. The
+       default design takes p = 3 (predicted worst of 200 dies 33.7 ppm/K).
+     - The tilt test: Q1 on a copy of the kit's card with its draw forced to ±1σ in an ideal loop.
+       The forced runs give −10.18 and +10.18 ppm/K at p = 1 and −6.10 and +6.10 at p = 4, against
+       −10.18 and −6.10 per +1σ from the tool, within 0.1 %; the plan's +10.5 and −9.1 at ±1σ have the
+       opposite sign, because raising IS and XTI together makes VEB1 fall faster with temperature and
+       so shrinks the PTAT term. The core_drift_mc row: 32.93 ppm/K at tt sample 28 on the extracted
+       og_core. The study of 600 samples in og_core drift over mismatch: none over 36 ppm/K, worst 33.19 ppm/K.
+   * - 27
+     - Every cascode gate sat on node A, so at 3.0 V the source stacks got 0.547 V at ss, −40 °C,
+       0.716 V at tt and 0.893 V at ff, 125 °C against the 0.54, 0.68 and 0.98 V they needed, and the
+       PSRR at 1 kHz fell to 41.8, 50.7 and 46.8 dB.
+     - serious
+     - The cascodes take their own bias vc from a replica of M2's cascode under a res_high_po
+       chain RB, which carries the master's current from a copy of the master sink. The sources' drop
+       is then the drop across RB, which tracks I(T) R1(T) and so neither VDD nor the resistor
+       corner. The tool sizes RB to leave every source and the IBIAS leg its knee plus 0.12 V at both
+       extremes and both resistor corners, takes the largest source overdrive (0.7 V of 0.8 to 0.3 V)
+       whose stacks all keep their knee plus 0.1 V at 3.0 V, and refuses a design that fails there. The
+       cascode wells stay on VDD, and the body effect that this costs the cascodes (0.28 V at 1 V) is
+       read from a table of the kit's pfet.
+     - The core_psrr_3v0 row: 77.20 dB at ss_cold with VDD at 3.0 V on the extracted og_core, 77.24 dB
+       at 3.3 V. The core tests: the headroom at 3.0 V with a supply 1 mV past the least stack refused,
+       RB one segment short refused, and the body-effect table against ngspice at the cascode's own
+       geometry.
+   * - 28
+     - The MIM plate (about 3460 µm² as drawn) keeps via2, and met3 within 1.34 µm, out, and its top
+       plate is the first stage's output, so 27 % of a dense 14,250 µm² core closes to the met3 and
+       met4 wiring that the dense floorplan routes over every block.
+     - moderate
+     - CC goes only over blocks whose pins lie outside the plate, a net that must cross it runs on
+       met5, and the area model counts the keep-out.
+     - Not built yet. The dense floorplan and its area model stand in og_vref:spec:area.
 
 σ(ΔVBE) of the arrays
 ---------------------

@@ -62,14 +62,17 @@ def show_core(design):
     counts = design["counts"]
     rows = [f"og_core on {design['unit']} at {design['current_a'] * 1e6:g} uA: R1 {counts['r1_segments']} and R2 "
             f"{counts['r2_segments']} segments of {counts['segment_w']} x {counts['segment_l']} um, "
-            f"M3/M1 {design['m3_fingers']}/{design['m1_fingers']} fingers",
+            f"p = {design['p']}, M1/M2/M3 {design['m1_fingers']}/{design['m2_fingers']}/{design['m3_fingers']} fingers",
             f"  predicted VREF {predicted['vref_v']:.4f} V, drift {predicted['drift_ppm_per_k']:.1f} ppm/K "
             f"(rounding {counts['rounding_ppm']:.2f}), sigma {predicted['sigma_v'] * 1e3:.2f} mV, "
             f"current {predicted['current_tt_a'] * 1e6:.2f} uA at tt and {predicted['current_ff_hot_a'] * 1e6:.2f} uA "
             f"at ff 125 C, device area {predicted['device_area_um2']:.0f} um2, "
-            f"cell area with wiring {predicted['area_um2']:.0f} um2"]
+            f"cell area with wiring {predicted['area_um2']:.0f} um2",
+            f"  worst of {predicted['drift_dies']['dies']} dies {predicted['drift_dies']['worst_ppm']:.1f} ppm/K "
+            f"(median of {predicted['drift_dies']['sets']} sets), source overdrive {design['source_overdrive']:g} V"]
     least = min(design["headroom"], key=lambda stack: stack["margin"])
-    rows.append(f"  least headroom: {least['name']} at {least['corner']}, {least['margin'] * 1e3:.0f} mV")
+    rows.append(f"  least headroom: {least['name']} at {least['corner']} with {least['resistors']} resistors and "
+                f"{least['vdd']:.1f} V, {least['margin'] * 1e3:.0f} mV")
     return "\n".join(rows)
 
 

@@ -2,7 +2,7 @@
 
 import math
 
-from ourgauge import core
+from ourgauge import core_table
 
 # a cell's size around its gates or bodies, in um, from the generators' cells (guard ring on)
 MOS_PITCH = 0.29
@@ -68,7 +68,7 @@ def pnp_array(unit):
 def cells(design):
     """{part: um2} of every device of og_core drawn as its own generator cell."""
     parts = {}
-    for device in core.devices(design):
+    for device in core_table.devices(design):
         kind = device["kind"]
         if kind in MOS_X:
             fingers, finger = fold(device["w"], device["l"])

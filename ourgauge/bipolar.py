@@ -64,7 +64,8 @@ def operating_point(unit, current, celsius, table=None):
         raise ValueError(f"emitter current {current} A is not positive")
     p = _at(_card(unit, table), celsius)
     low, high = 0.0, 1.5
-    for _ in range(200):
+    # 64 halvings of 1.5 V reach the spacing of adjacent floats near 0.7 V, where the bisection stops moving
+    for _ in range(64):
         middle = (low + high) / 2
         collector, base = _currents(p, middle)
         if collector + base < current:

@@ -2,33 +2,58 @@
 
 import dataclasses
 import math
+import random
+import statistics
 
-from ourgauge import bipolar, kit, mos, resistor
+from ourgauge import area as cells, bipolar, kit, mos, resistor
+from ourgauge.core_table import devices, fingers, schematic_devices, snap as _round
 
 KELVIN = 273.15
 ROOM = 27.0
 TEMPERATURES = tuple(range(-40, 126, 5))
 VDD = 3.3
+# the specification's supply and the low supply of the crossings study
+SUPPLIES = (3.3, 3.0)
 PORTS = ("VDD", "VSS", "VREF", "IBIAS")
 
+# choices of the sizing: Q1's current ratio p and the R1 and R2 segment width
+CURRENT_RATIOS = (1, 2, 3, 4)
+SEGMENT_WIDTHS = (0.69, 1.41)
+
 # design targets at the nominal current
-SOURCE_OVERDRIVE = 0.8
-SOURCE_SIGMA = 0.002
+SOURCE_OVERDRIVES = tuple(round(0.8 - 0.05 * step, 2) for step in range(11))
+SOURCE_SIGMA = 0.0017
 SOURCE_FINGERS = 4
-PAIR_SIGMA = 0.30e-3
-LOAD_OVERDRIVE_LIMIT = 0.45
-SEGMENT_WIDTH = 1.41
+# the amplifier's offset at VREF, load included, one sigma
+AMPLIFIER_SHARE = 4.5e-3
+PAIR_L = 20
 ZERO_WIDTH = 0.35
 ZERO_SEGMENTS = 5
 ROUNDING_PPM = 1.0
 # headroom every saturated device keeps above its vdsat, and the input pair above its drain
 MARGIN = 0.1
 PAIR_MARGIN = 0.15
+# the cascode bias RB leaves the sources this much more than MARGIN at its tightest corner
+BIAS_SLACK = 0.02
+BIAS_WIDTH = 0.35
+BIAS_SEGMENTS = 4
+BIAS_LONGEST = 120
 MIM_DENSITY = 2e-15
+# Miller capacitor and its zero resistor at 1 uA; the sources' gate capacitance on vg sets the pole they move past
+MILLER = 9e-12
+ZERO_OHMS = 660e3
 # weak pull-up of the start-up circuit, 160 to 200 nA over the corners in the schematic's runs
 STARTUP = 0.18e-6
-# corners of the headroom check and the current at each against nominal
-EXTREMES = {"ss": (-40.0, kit.DERATE[0]), "ff": (125.0, kit.DERATE[1])}
+# extremes of the headroom check, each with both resistor corners
+EXTREMES = {"ss": -40.0, "ff": 125.0}
+RESISTOR_CORNERS = ("high", "low")
+
+# what a design must predict to be accepted: core_sigma and core_drift_mc with room for 40 samples' scatter
+CORE_SIGMA = 5.6e-3
+WORST_DRIFT_PPM = 34.0
+DIES = 200
+DIE_SETS = 20
+DIE_SEED = 1
 
 
 class CoreError(ValueError):
@@ -43,6 +68,8 @@ class HeadroomError(CoreError):
 class Stack:
     name: str
     corner: str
+    resistors: str
+    vdd: float
     available: float
     needed: float
 
@@ -51,39 +78,40 @@ class Stack:
         return self.available - self.needed
 
 
-def _round(value, step=0.01):
-    return round(round(value / step) * step, 6)
-
-
 # temperature behaviour of the ideal loop
 
-def branch_current(unit, r1, celsius, corner="nom", table=None, cards=None):
+def dvbe(unit, current, celsius, p=1, table=None):
+    """dVBE of Q1 at p I against the eight Q2 units at I/8 each."""
+    return bipolar.veb(unit, p * current, celsius, table) - bipolar.veb(unit, current / 8, celsius, table)
+
+
+def branch_current(unit, r1, celsius, corner="nom", table=None, cards=None, p=1):
     """I(T) = dVBE(I, T) / R1(T), solved by iteration; r1 is (segments, w, l)."""
     count, w, l = r1
     ohms = count * resistor.resistance(w, l, celsius, corner, cards)
     current = 1e-6
     for _ in range(20):
-        following = bipolar.dvbe(unit, current, celsius, table) / ohms
+        following = dvbe(unit, current, celsius, p, table) / ohms
         if abs(following - current) < 1e-6 * current:
             return following
         current = following
     raise CoreError(f"I = dVBE/R1 did not settle at {celsius} C")
 
 
-def curves(unit, r1, finger_ratio=1.0, corner="nom", table=None, cards=None):
+def curves(unit, r1, finger_ratio=1.0, corner="nom", table=None, cards=None, p=1):
     """VEB3 at k I and dVBE over temperature, the two terms of VREF."""
-    veb3, dvbe = [], []
+    veb3, delta = [], []
     for celsius in TEMPERATURES:
-        current = branch_current(unit, r1, celsius, corner, table, cards)
-        dvbe.append(bipolar.dvbe(unit, current, celsius, table))
+        current = branch_current(unit, r1, celsius, corner, table, cards, p)
+        delta.append(dvbe(unit, current, celsius, p, table))
         veb3.append(bipolar.veb(unit, finger_ratio * current, celsius, table))
-    return veb3, dvbe
+    return veb3, delta
 
 
-def vref_curve(unit, r1, ratio, finger_ratio=1.0, corner="nom", table=None, cards=None, terms=None):
+def vref_curve(unit, r1, ratio, finger_ratio=1.0, corner="nom", table=None, cards=None, terms=None, p=1):
     """VREF over temperature of an ideal loop: VEB3 at k I plus (k R2/R1) dVBE."""
-    veb3, dvbe = terms or curves(unit, r1, finger_ratio, corner, table, cards)
-    return [(celsius, veb + ratio * delta) for celsius, veb, delta in zip(TEMPERATURES, veb3, dvbe)]
+    veb3, delta = terms or curves(unit, r1, finger_ratio, corner, table, cards, p)
+    return [(celsius, veb + ratio * each) for celsius, veb, each in zip(TEMPERATURES, veb3, delta)]
 
 
 def box_drift(curve):
@@ -104,7 +132,7 @@ def _at_room(curve):
     raise CoreError(f"the curve from {points[0][0]} to {points[-1][0]} C does not span {ROOM:g} C")
 
 
-def best_ratio(terms, low=8.0, high=13.0):
+def best_ratio(terms, low=3.0, high=14.0):
     """The effective ratio k R2/R1 with the least box drift, by golden section."""
     golden = (math.sqrt(5) - 1) / 2
     drift = lambda ratio: box_drift(vref_curve(None, None, ratio, terms=terms))
@@ -123,26 +151,27 @@ def best_ratio(terms, low=8.0, high=13.0):
 
 # resistor counts
 
-def choose_counts(unit, current, table=None, cards=None, segments=range(3, 11), fingers=SOURCE_FINGERS):
-    """R1 and R2 segment counts and the M3/M1 finger ratio whose rounding adds the least drift."""
+def choose_counts(unit, current, table=None, cards=None, segments=range(3, 11), fingers=SOURCE_FINGERS, p=1,
+                  width=SEGMENT_WIDTHS[-1]):
+    """R1 and R2 segment counts and the M3/M2 finger ratio whose rounding adds the least drift."""
     cards = cards or resistor.card()
-    ohms = bipolar.dvbe(unit, current, ROOM, table) / current
+    ohms = dvbe(unit, current, ROOM, p, table) / current
     best = None
     for count in segments:
-        length = resistor.length_for(SEGMENT_WIDTH, ohms / count, ROOM, cards)
-        r1 = (count, SEGMENT_WIDTH, length)
+        length = resistor.length_for(width, ohms / count, ROOM, cards)
+        r1 = (count, width, length)
         for q in (fingers - 1, fingers, fingers + 1):
             k = q / fingers
-            terms = curves(unit, r1, k, table=table, cards=cards)
+            terms = curves(unit, r1, k, table=table, cards=cards, p=p)
             ratio, least = best_ratio(terms)
             for n2 in sorted({math.floor(ratio * count / k), math.ceil(ratio * count / k)}):
                 drift = box_drift(vref_curve(unit, r1, k * n2 / count, terms=terms))
                 added = drift - least
-                # fewest segments first, then M3 equal to M1, then the least drift
+                # fewest segments first, then M3 equal to M2, then the least drift
                 key = (added > ROUNDING_PPM, count + n2, abs(q - fingers), drift)
                 if best is None or key < best[0]:
-                    best = (key, {"r1_segments": count, "r2_segments": n2, "segment_w": SEGMENT_WIDTH,
-                                  "segment_l": length, "m3_fingers": q, "m1_fingers": fingers,
+                    best = (key, {"r1_segments": count, "r2_segments": n2, "segment_w": width,
+                                  "segment_l": length, "m3_fingers": q, "m2_fingers": fingers,
                                   "ideal_ratio": ratio, "ideal_drift_ppm": least, "drift_ppm": drift,
                                   "rounding_ppm": added})
     if best[0][0]:
@@ -152,24 +181,78 @@ def choose_counts(unit, current, table=None, cards=None, segments=range(3, 11), 
 
 # devices
 
-def _source(current, fingers):
-    """One source finger: a series stack at the wanted overdrive, long enough for the matching target."""
-    for count in range(1, 11):
-        l_total = 16.5 * count
+def _source(current, count, overdrive):
+    """One source finger: a series stack at the overdrive, long enough for the matching target."""
+    for series in range(1, 11):
+        l_total = 16.5 * series
         try:
-            w = mos.width_for("pfet", l_total, current, SOURCE_OVERDRIVE)
+            w = mos.width_for("pfet", l_total, current / count, overdrive)
         except mos.MosError:
             continue
-        if mos.pair_sigma_current("pfet", w, 16.5, current, count=count) <= SOURCE_SIGMA:
-            w_finger = _round(w / fingers)
-            if w_finger < 1:
-                raise CoreError(f"a source finger of {w / fingers:.3g} um is narrower than 1 um")
-            return {"w": w_finger, "l": 16.5, "series": count}
-    raise CoreError(f"no stack up to 10 devices gives {SOURCE_SIGMA:.2%} of source matching")
+        sigma = mos.gm_over_id("pfet", w, l_total, current / count) * mos.pair_sigma_vgs("pfet", w * count, 16.5, series)
+        if sigma <= SOURCE_SIGMA:
+            if w < 1:
+                raise CoreError(f"a source finger of {w:.3g} um is narrower than 1 um")
+            return {"w": _round(w), "l": 16.5, "series": series}
+    raise CoreError(f"no stack up to 10 devices gives {SOURCE_SIGMA:.2%} of source matching at {overdrive:g} V")
 
 
-def size(unit="w3p40", current=1e-6, table=None, cards=None, bias_multiple=1, resistor_kind="res_high_po"):
-    """The sized og_core as one table of groups, the counts and the predicted figures."""
+def _pair(design, table=None):
+    """The input pair's width at PAIR_L for the amplifier's share of sigma at VREF, load included: the load's
+    offset is referred to the pair's gates through gm, which grows with the pair's width."""
+    wanted = AMPLIFIER_SHARE / sensitivities(design, table)["offset_v_per_v"]
+    width = 2 * (mos.mismatch("pfet") / wanted) ** 2 / PAIR_L
+    for _ in range(40):
+        load = _load_offset(design, dict(design["groups"]["pair"], w=width))
+        if load >= wanted * 0.99:
+            raise CoreError(f"the amplifier's load gives {load * 1e3:.3g} mV of offset at a {width:.4g} um pair, "
+                            f"against the {wanted * 1e3:.3g} mV that its share allows")
+        following = 2 * (mos.mismatch("pfet") / math.sqrt(wanted ** 2 - load ** 2)) ** 2 / PAIR_L
+        if abs(following - width) < 1e-3 * width:
+            return _round(following, 1)
+        width = following
+    raise CoreError("the input pair's width did not settle")
+
+
+def conditions(design, table=None, cards=None):
+    """(corner, resistor corner, M2 current) at both extremes with both resistor corners."""
+    counts = design["counts"]
+    r1 = (counts["r1_segments"], counts["segment_w"], counts["segment_l"])
+    return [(corner, resistors, branch_current(design["unit"], r1, celsius, resistors, table, cards, design["p"]))
+            for corner, celsius in EXTREMES.items() for resistors in RESISTOR_CORNERS]
+
+
+def source_drop(design, current, celsius, resistors, cards=None):
+    """|VDS| of the sources: the drop of the master's current across RB, because the cascodes' sources sit one
+    cascode |VGS| above vc, as the replica's does below RB."""
+    rb = design["groups"]["rb"]
+    return current * rb["series"] * resistor.resistance(rb["w"], rb["l"], celsius, resistors, cards)
+
+
+def _bias(design, found, cards=None):
+    """RB of the fewest segments that leaves the sources and the IBIAS leg their knee plus MARGIN and BIAS_SLACK at
+    every extreme, and no more."""
+    groups = design["groups"]
+    ohms = 0.0
+    for corner, resistors, current in found:
+        drop = max(_knee(groups["source"], current / design["m2_fingers"], corner),
+                   _knee(groups["aux"], current, corner)) + MARGIN + BIAS_SLACK
+        scale = resistor.resistance(BIAS_WIDTH, 10, EXTREMES[corner], resistors, cards) / \
+            resistor.resistance(BIAS_WIDTH, 10, ROOM, "nom", cards)
+        ohms = max(ohms, drop / (current * scale))
+    segments = BIAS_SEGMENTS
+    while resistor.length_for(BIAS_WIDTH, ohms / segments, ROOM, cards) > BIAS_LONGEST:
+        segments += 1
+    return {"device": "res_high_po", "w": BIAS_WIDTH, "series": segments,
+            "l": _round(resistor.length_for(BIAS_WIDTH, ohms / segments, ROOM, cards) + 0.005)}
+
+
+def size(unit="w3p40", current=1e-6, table=None, cards=None, bias_multiple=1, resistor_kind="res_high_po",
+         p=None, segment_w=None, r2_kind=None):
+    """The smallest og_core over the current ratios and segment widths that meets every design target."""
+    if r2_kind is not None and r2_kind != resistor_kind:
+        raise CoreError(f"R1 is {resistor_kind} and R2 is {r2_kind}: R1 and R2 must be one resistor type, because "
+                        "two types drift apart over the corners")
     try:
         resistor.check(resistor_kind)
     except resistor.ResistorError as error:
@@ -182,140 +265,237 @@ def size(unit="w3p40", current=1e-6, table=None, cards=None, bias_multiple=1, re
         raise CoreError(str(error)) from None
     if not isinstance(bias_multiple, int) or isinstance(bias_multiple, bool) or bias_multiple < 1:
         raise CoreError(f"the IBIAS multiple {bias_multiple!r} is not a whole number of at least 1")
+    ratios = CURRENT_RATIOS if p is None else (p,)
+    widths = SEGMENT_WIDTHS if segment_w is None else (segment_w,)
+    for each in ratios:
+        if not isinstance(each, int) or isinstance(each, bool) or each not in CURRENT_RATIOS:
+            raise CoreError(f"the current ratio p = {each!r} is not one of {CURRENT_RATIOS}")
+    for each in widths:
+        if each not in SEGMENT_WIDTHS:
+            raise CoreError(f"a segment width of {each!r} um is not one of {SEGMENT_WIDTHS}")
     cards = cards or resistor.card()
     # a missing or garbled mos table stops here, before the width searches that step over sizes it can't give
     mos.vgs("pfet", 4, 20, 1e-6)
-    counts = choose_counts(unit, current, table, cards)
+    mos.body_shift("pfet", 4, 8, 1e-6, 1.0)
+
+    found, refused = [], []
+    for each in ratios:
+        for width in widths:
+            try:
+                design = point(unit, current, each, width, table, cards, bias_multiple)
+            except CoreError as error:
+                refused.append(f"p = {each}, {width} um segments: {error}")
+                continue
+            found.append(design)
+    if not found:
+        raise CoreError("no design meets its targets: " + "; ".join(refused))
+    return min(found, key=lambda design: (design["predicted"]["area_um2"], design["p"], design["counts"]["segment_w"]))
+
+
+def check_ratio(unit, current, p):
+    """Q1 carries p I, and must stay inside the unit's window at every corner's current."""
+    high = bipolar.window(unit)[1]
+    if p * current > high * (1 + 1e-9):
+        raise CoreError(f"Q1 at p I = {p} x {current * 1e6:.4g} uA is past {unit}'s window top of {high * 1e6:.4g} uA")
+
+
+def point(unit, current, p, width, table=None, cards=None, bias_multiple=1):
+    """og_core at one current ratio and segment width, or CoreError naming the target it misses."""
+    check_ratio(unit, current, p)
+    cards = cards or resistor.card()
+    counts = choose_counts(unit, current, table, cards, p=p, width=width)
     scale = current / 1e-6
-    source = _source(current, counts["m1_fingers"])
-    aux_w = _round(mos.width_for("pfet", 20, current, SOURCE_OVERDRIVE))
-    pair_w = _round(2 * (mos.mismatch("pfet") / PAIR_SIGMA) ** 2 / 20, 1)
-    zero_ohms = 550e3 / scale
+    zero_ohms = ZERO_OHMS / scale
     groups = {
-        "source": {"device": "pfet", **source},
-        "cascode": {"device": "pfet", "w": _round(3 * scale), "l": 8, "series": 1},
-        "aux": {"device": "pfet", "w": aux_w, "l": 20, "series": 1},
-        "pair": {"device": "pfet", "w": pair_w, "l": 20, "series": 1},
+        "cascode": {"device": "pfet", "w": _round(12 * scale), "l": 8, "series": 1},
+        "pair": {"device": "pfet", "w": 16.0, "l": PAIR_L, "series": 1},
         "load": {"device": "nfet", "w": _round(12 * scale), "l": 20, "series": 2},
-        "sink": {"device": "nfet", "w": _round(2 * scale), "l": 20, "series": 1},
+        "sink": {"device": "nfet", "w": _round(8 * scale), "l": 20, "series": 1},
         "pullup": {"device": "pfet", "w": 0.5, "l": 20, "series": 10},
         "switch": {"device": "nfet", "w": 4, "l": 1, "series": 1},
         "kick": {"device": "nfet", "w": 1, "l": 20, "series": 4},
-        "r1": {"device": "res_high_po", "w": counts["segment_w"], "l": counts["segment_l"], "series": counts["r1_segments"]},
-        "r2": {"device": "res_high_po", "w": counts["segment_w"], "l": counts["segment_l"], "series": counts["r2_segments"]},
+        "r1": {"device": "res_high_po", "w": width, "l": counts["segment_l"], "series": counts["r1_segments"]},
+        "r2": {"device": "res_high_po", "w": width, "l": counts["segment_l"], "series": counts["r2_segments"]},
         "rz": {"device": "res_high_po", "w": ZERO_WIDTH,
                "l": resistor.length_for(ZERO_WIDTH, zero_ohms / ZERO_SEGMENTS, ROOM, cards), "series": ZERO_SEGMENTS},
         "rg": {"device": "res_high_po", "w": 1.41, "l": 10, "series": 1},
-        "cc": {"device": "cap_mim_m3_1", "w": _round(math.sqrt(6e-12 * scale / MIM_DENSITY), 0.1),
-               "l": _round(math.sqrt(6e-12 * scale / MIM_DENSITY), 0.1), "series": 1},
+        "cc": {"device": "cap_mim_m3_1", "w": _round(math.sqrt(MILLER * scale / MIM_DENSITY), 0.1),
+               "l": _round(math.sqrt(MILLER * scale / MIM_DENSITY), 0.1), "series": 1},
     }
     design = {
         "cell": "og_core",
         "unit": unit,
         "current_a": current,
+        "p": p,
         "bias_multiple": bias_multiple,
-        "m1_fingers": counts["m1_fingers"],
+        "m2_fingers": counts["m2_fingers"],
+        "m1_fingers": p * counts["m2_fingers"],
         "m3_fingers": counts["m3_fingers"],
         "tail_multiple": 2,
         "groups": groups,
         "counts": counts,
     }
-    design["headroom"] = [dataclasses.asdict(stack) | {"margin": stack.margin} for stack in headroom(design, table)]
+    found = conditions(design, table, cards)
+    groups["pair"]["w"] = _pair(design, table)
+
+    # the largest source overdrive whose stacks all keep their knees at 3.0 V
+    error = None
+    for overdrive in SOURCE_OVERDRIVES:
+        try:
+            source = _source(current, counts["m2_fingers"], overdrive)
+            aux = {"device": "pfet", "w": _round(mos.width_for("pfet", 20, current, overdrive)), "l": 20, "series": 1}
+        except (CoreError, mos.MosError) as reason:
+            error = CoreError(str(reason))
+            continue
+        trial = dict(design, source_overdrive=overdrive, groups=dict(groups, source={"device": "pfet", **source}, aux=aux))
+        try:
+            trial["groups"]["rb"] = _bias(trial, found, cards)
+            trial["headroom"] = [dataclasses.asdict(stack) | {"margin": stack.margin}
+                                 for stack in headroom(trial, table, cards)]
+        except HeadroomError as reason:
+            error = reason
+            continue
+        design = trial
+        break
+    else:
+        raise error or HeadroomError("no source overdrive was tried")
+
     design["predicted"] = predict(design, table, cards)
+    predicted = design["predicted"]
+    if predicted["sigma_v"] > CORE_SIGMA:
+        raise CoreError(f"sigma of VREF {predicted['sigma_v'] * 1e3:.2f} mV is over {CORE_SIGMA * 1e3:g} mV")
+    if predicted["drift_dies"]["worst_ppm"] > WORST_DRIFT_PPM:
+        raise CoreError(f"the worst of {DIES} dies drifts {predicted['drift_dies']['worst_ppm']:.1f} ppm/K, over "
+                        f"{WORST_DRIFT_PPM:g}")
     return design
 
 
 # headroom
 
-def _veb(design, celsius, factor, table=None):
-    return bipolar.veb(design["unit"], design["current_a"] * factor, celsius, table)
+def _knee(group, current, corner):
+    if group["series"] == 1:
+        return mos.vdsat(group["device"], group["w"], group["l"], current, corner)
+    return mos.overdrive(group["device"], group["w"], group["l"] * group["series"], current, corner)
 
 
-def stacks(design, corner, table=None):
-    """Voltage available and needed across every stack at one of the extreme corners."""
-    celsius, factor = EXTREMES[corner]
+def stacks(design, corner, resistors, vdd, current, table=None, cards=None):
+    """Voltage available and needed across every stack at one extreme, resistor corner and supply."""
+    celsius = EXTREMES[corner]
     groups = design["groups"]
-    current = design["current_a"] * factor
-    fingers = design["m1_fingers"]
     source, cascode, aux, pair, load, sink = (groups[name] for name in ("source", "cascode", "aux", "pair", "load", "sink"))
+    unit, p = design["unit"], design["p"]
+
     # the mos table holds ss at -40 C and ff at 125 C
     vgs = lambda group, amps: mos.vgs(group["device"], group["w"], group["l"] * group["series"], amps, corner)
-    vdsat = lambda group, amps: mos.vdsat(group["device"], group["w"], group["l"] * group["series"], amps, corner) \
-        if group["series"] == 1 else mos.overdrive(group["device"], group["w"], group["l"] * group["series"], amps, corner)
-    a = _veb(design, celsius, factor, table)
-    ratio = design["counts"]["r2_segments"] / design["counts"]["r1_segments"] * design["m3_fingers"] / fingers
-    vref = bipolar.veb(design["unit"], current * design["m3_fingers"] / fingers, celsius, table) \
-        + ratio * bipolar.dvbe(design["unit"], current, celsius, table)
-    cascode_source = a + vgs(cascode, current)
-    vg = VDD - mos.vgs("pfet", source["w"], source["l"] * source["series"], current / fingers, corner)
-    tail = a + mos.vgs("pfet", 16, pair["l"], current * 16 / pair["w"], corner)
+    a = bipolar.veb(unit, p * current, celsius, table)
+    k = design["m3_fingers"] / design["m2_fingers"]
+    ratio = k * design["counts"]["r2_segments"] / design["counts"]["r1_segments"]
+    vref = bipolar.veb(unit, k * current, celsius, table) + ratio * dvbe(unit, current, celsius, p, table)
+    drop = source_drop(design, current, celsius, resistors, cards)
+    cascodes = vdd - drop
+    vg = vdd - vgs(aux, current)
+    if not 0 <= drop <= mos.BODY_VOLTAGES[-1]:
+        raise HeadroomError(f"the sources' drop of {drop:.3f} V at {corner} with {resistors} resistors is past the "
+                            f"0 to {mos.BODY_VOLTAGES[-1]:g} V of the body-effect table")
+    vc = cascodes - vgs(cascode, current) - mos.body_shift("pfet", cascode["w"], cascode["l"], current, drop, corner)
+    tail = a + mos.vgs("pfet", min(pair["w"], 16), pair["l"], current * min(pair["w"], 16) / pair["w"], corner)
     d1 = vgs(load, current)
     o2 = vgs(sink, current)
-    bias = design["bias_multiple"] * current
-    found = [
-        Stack("source", corner, VDD - cascode_source, vdsat(source, current / fingers) + MARGIN),
-        Stack("vref cascode", corner, cascode_source - vref, vdsat(cascode, current) + MARGIN),
-        Stack("input pair", corner, tail - d1, PAIR_MARGIN),
-        Stack("tail", corner, VDD - tail, vdsat(aux, current) + MARGIN),
-        Stack("stage-2 load", corner, VDD - o2, vdsat(aux, current) + MARGIN),
-        Stack("stage-2 sink", corner, o2, vdsat(load, current) + MARGIN),
-        Stack("master sink", corner, vg, vdsat(sink, current) + MARGIN),
-        Stack("ibias cascode", corner, cascode_source - mos.vgs("nfet", 2 * design["bias_multiple"], 4, bias, corner),
-              vdsat(dict(cascode, w=_round(cascode["w"] * design["bias_multiple"])), bias) + MARGIN),
+    multiple = design["bias_multiple"]
+    ibias = mos.vgs("nfet", 2 * multiple, 4, multiple * current, corner)
+    return [
+        Stack("source", corner, resistors, vdd, drop, _knee(source, current / design["m2_fingers"], corner) + MARGIN),
+        Stack("ibias source", corner, resistors, vdd, drop, _knee(aux, current, corner) + MARGIN),
+        Stack("vref cascode", corner, resistors, vdd, cascodes - vref, _knee(cascode, current, corner) + MARGIN),
+        Stack("ibias cascode", corner, resistors, vdd, cascodes - ibias, _knee(cascode, current, corner) + MARGIN),
+        Stack("bias sink", corner, resistors, vdd, vc, _knee(sink, current, corner) + MARGIN),
+        Stack("input pair", corner, resistors, vdd, tail - d1, PAIR_MARGIN),
+        Stack("tail", corner, resistors, vdd, vdd - tail, _knee(aux, current, corner) + MARGIN),
+        Stack("stage-2 load", corner, resistors, vdd, vdd - o2, _knee(aux, current, corner) + MARGIN),
+        Stack("stage-2 sink", corner, resistors, vdd, o2, _knee(load, current, corner) + MARGIN),
+        Stack("master sink", corner, resistors, vdd, vg, _knee(sink, current, corner) + MARGIN),
     ]
-    return found
 
 
-def headroom(design, table=None):
-    found = [stack for corner in EXTREMES for stack in stacks(design, corner, table)]
+def headroom(design, table=None, cards=None):
+    """Every stack at both extremes, both resistor corners and both supplies; a short stack is refused."""
+    found = [stack for corner, resistors, current in conditions(design, table, cards) for vdd in SUPPLIES
+             for stack in stacks(design, corner, resistors, vdd, current, table, cards)]
     short = [stack for stack in found if stack.margin < 0]
     if short:
-        raise HeadroomError("; ".join(f"{stack.name} at {stack.corner} is {-stack.margin * 1e3:.0f} mV short "
+        raise HeadroomError("; ".join(f"{stack.name} at {stack.corner} with {stack.resistors} resistors and "
+                                      f"{stack.vdd:g} V is {-stack.margin * 1e3:.0f} mV short "
                                       f"({stack.available:.3f} V for {stack.needed:.3f} V)" for stack in short))
     return found
 
 
 # predicted figures
 
+def _nf_vt(design, table=None):
+    cards = table or kit.read_table()
+    return cards[design["unit"]]["nf"] * bipolar.thermal_voltage(ROOM)
+
+
 def sensitivities(design, table=None):
     """dVREF per unit error of each term, from the loop equations at 27 C."""
     unit, current = design["unit"], design["current_a"]
     counts = design["counts"]
-    k = design["m3_fingers"] / design["m1_fingers"]
+    k = design["m3_fingers"] / design["m2_fingers"]
     ratio = k * counts["r2_segments"] / counts["r1_segments"]
-    dvbe = bipolar.dvbe(unit, current, ROOM, table)
-    nf_vt = kit.read_table()[unit]["nf"] * bipolar.thermal_voltage(ROOM) if table is None else \
-        table[unit]["nf"] * bipolar.thermal_voltage(ROOM)
-    through_r2 = ratio * dvbe + nf_vt
+    delta = dvbe(unit, current, ROOM, design["p"], table)
+    nf_vt = _nf_vt(design, table)
+    through_r2 = ratio * delta + nf_vt
     return {
         # an input error adds to dVBE across R1
-        "offset_v_per_v": ratio + nf_vt / dvbe,
+        "offset_v_per_v": ratio + nf_vt / delta,
         # M2 sets the current through R1 and its own Q2 current
-        "m2_v_per_unit": -through_r2 * (1 + nf_vt / dvbe),
+        "m2_v_per_unit": -through_r2 * (1 + nf_vt / delta),
         "m3_v_per_unit": through_r2,
-        "r2_v_per_unit": ratio * dvbe,
-        "dvbe_v_per_v": ratio + nf_vt / dvbe,
+        "r2_v_per_unit": ratio * delta,
+        "dvbe_v_per_v": ratio + nf_vt / delta,
     }
+
+
+def _load_offset(design, pair):
+    """The nmos load's offset referred to the pair's gates."""
+    current, load = design["current_a"], design["groups"]["load"]
+    density_w = min(pair["w"], 16)
+    gm_pair = mos.gm_over_id("pfet", density_w, pair["l"], current * density_w / pair["w"])
+    gm_load = mos.gm_over_id("nfet", load["w"], load["l"] * load["series"], current)
+    return mos.pair_sigma_vgs("nfet", load["w"], load["l"], load["series"]) * gm_load / gm_pair
+
+
+def sigma_dvbe(unit, current, p, table=None, design_term=True):
+    """sigma(dVBE) with Q1 at p I and each Q2 unit at I/8: the card's BF term with the card's IS term, or with the
+    larger of it and A_IS."""
+    card = (table or kit.read_table())[unit]
+    spread = {"card_is": card["sigma_is"], "card_bf": card["sigma_bf"],
+              "a_is": bipolar.A_IS / 100 / kit.UNITS[unit].emitter_um}
+    terms = {}
+    for term, sigma in spread.items():
+        one = bipolar.veb_sensitivity(unit, term, p * current, ROOM, table)
+        eighth = bipolar.veb_sensitivity(unit, term, current / 8, ROOM, table)
+        terms[term] = sigma * math.sqrt(one ** 2 + eighth ** 2 / 8)
+    is_term = max(terms["card_is"], terms["a_is"]) if design_term else terms["card_is"]
+    return math.hypot(is_term, terms["card_bf"])
 
 
 def sigma_terms(design, table=None, cards=None):
     cards = cards or resistor.card()
     groups = design["groups"]
     current = design["current_a"]
-    source, pair, load = groups["source"], groups["pair"], groups["load"]
-    fingers, q = design["m1_fingers"], design["m3_fingers"]
-    w_source = source["w"] * fingers
+    source, pair = groups["source"], groups["pair"]
+    unit, q, p = design["m2_fingers"], design["m3_fingers"], design["p"]
     l_source = source["l"]
-    m2 = mos.pair_sigma_current("pfet", w_source, l_source, current, count=source["series"])
-    one = mos.sigma_vt("pfet", w_source, l_source, source["series"])
+    gm = mos.gm_over_id("pfet", source["w"], l_source * source["series"], current / unit)
+    # M2 against M1 of p times its fingers, and M3 against M1
+    m1_area = mos.sigma_vt("pfet", source["w"] * p * unit, l_source, source["series"])
+    m2_area = mos.sigma_vt("pfet", source["w"] * unit, l_source, source["series"])
     m3_area = mos.sigma_vt("pfet", source["w"] * q, l_source, source["series"])
-    m3 = mos.gm_over_id("pfet", w_source, l_source * source["series"], current) * math.hypot(one, m3_area)
-    # the pair's figures at the largest table width and the same current density
-    density_w = min(pair["w"], 16)
-    gm_pair = mos.gm_over_id("pfet", density_w, pair["l"], current * density_w / pair["w"])
-    gm_load = mos.gm_over_id("nfet", load["w"], load["l"] * load["series"], current)
+    m2 = gm * math.hypot(m1_area, m2_area)
+    m3 = gm * math.hypot(m1_area, m3_area)
     pair_offset = mos.pair_sigma_vgs("pfet", pair["w"], pair["l"])
-    load_offset = mos.pair_sigma_vgs("nfet", load["w"], load["l"], load["series"]) * gm_load / gm_pair
+    load_offset = _load_offset(design, pair)
     offset = math.hypot(pair_offset, load_offset)
     r1, r2 = groups["r1"], groups["r2"]
     resistors = math.hypot(resistor.sigma(r1["w"], r1["l"], r1["series"], cards),
@@ -326,7 +506,7 @@ def sigma_terms(design, table=None, cards=None):
         "m2": (abs(sens["m2_v_per_unit"]), m2),
         "m3": (sens["m3_v_per_unit"], m3),
         "r2_r1": (sens["r2_v_per_unit"], resistors),
-        "q1_q2": (sens["dvbe_v_per_v"], bipolar.sigma_dvbe_design(design["unit"], current, ROOM, table)),
+        "q1_q2": (sens["dvbe_v_per_v"], sigma_dvbe(design["unit"], current, p, table)),
     }
     return {name: {"sensitivity": s, "sigma": sigma, "vref_sigma_v": s * sigma} for name, (s, sigma) in terms.items()} | {
         "amplifier_parts": {"pair_v": pair_offset, "load_v": load_offset}}
@@ -341,43 +521,96 @@ def _slope_ppm(curve):
     return slope / _at_room(curve) * 1e6
 
 
+# error terms of the ideal loop: a constant voltage (offset, q1_q2), a relative current or resistance (m2, m3,
+# r2_r1), or a draw of a pnp card's IS term (is and xti together) or BF term (bf and ise) on Q1, on all eight Q2
+# units or on Q3
+VOLTAGE_TERMS = ("offset", "q1_q2")
+RELATIVE_TERMS = ("m2", "m3", "r2_r1")
+CARD_TERMS = {"q1_is": ("q1", "card_is"), "q1_bf": ("q1", "card_bf"), "q2_is": ("q2", "card_is"),
+              "q2_bf": ("q2", "card_bf"), "q3_is": ("q3", "card_is"), "q3_bf": ("q3", "card_bf")}
+
+
 def perturbed_curve(design, term, amount, table=None, cards=None):
-    """VREF(T) of the ideal loop with one error: a constant input offset or dVBE error in V (offset, q1_q2),
-    or a relative error of the M2 current, the M3 current or R2 (m2, m3, r2_r1)."""
-    unit = design["unit"]
+    """VREF(T) of the ideal loop with one error of the given amount."""
+    if term not in (*VOLTAGE_TERMS, *RELATIVE_TERMS, *CARD_TERMS, "none"):
+        raise CoreError(f"unknown error term {term!r}")
+    unit, p = design["unit"], design["p"]
     counts = design["counts"]
     r1 = (counts["r1_segments"], counts["segment_w"], counts["segment_l"])
-    k = design["m3_fingers"] / design["m1_fingers"]
+    k = design["m3_fingers"] / design["m2_fingers"]
     ratio_r = counts["r2_segments"] / counts["r1_segments"]
-    if term not in ("offset", "q1_q2", "m2", "m3", "r2_r1", "none"):
-        raise CoreError(f"unknown error term {term!r}")
+    drawn = {"q1": table, "q2": table, "q3": table}
+    if term in CARD_TERMS:
+        device, card_term = CARD_TERMS[term]
+        drawn[device] = bipolar._scaled(unit, table, bipolar.TERMS[card_term], amount)
+    m2 = 1 + amount if term == "m2" else 1.0
+    shift = amount if term in VOLTAGE_TERMS else 0.0
     curve = []
     for celsius in TEMPERATURES:
         ohms = r1[0] * resistor.resistance(r1[1], r1[2], celsius, "nom", cards)
-        m2 = 1 + amount if term == "m2" else 1.0
-        shift = amount if term in ("offset", "q1_q2") else 0.0
-        # the loop forces VEB(I) = m2 I R1 + VEB(m2 I / 8) - shift
+        # the loop forces VEB1(p I) = m2 I R1 + VEB2(m2 I / 8) - shift
         current = 1e-6
         for _ in range(40):
-            following = (bipolar.veb(unit, current, celsius, table)
-                         - bipolar.veb(unit, m2 * current / 8, celsius, table) + shift) / (m2 * ohms)
+            following = (bipolar.veb(unit, p * current, celsius, drawn["q1"])
+                         - bipolar.veb(unit, m2 * current / 8, celsius, drawn["q2"]) + shift) / (m2 * ohms)
             if abs(following - current) < 1e-9 * current:
                 break
             current = following
         m3 = k * (1 + amount if term == "m3" else 1.0)
         r2 = ratio_r * ohms * (1 + amount if term == "r2_r1" else 1.0)
-        curve.append((celsius, bipolar.veb(unit, m3 * current, celsius, table) + m3 * current * r2))
+        curve.append((celsius, bipolar.veb(unit, m3 * current, celsius, drawn["q3"]) + m3 * current * r2))
     return curve
 
 
 def tilts(design, table=None, cards=None):
-    """Change of the straight-line slope of VREF, in ppm/K per mV (offset, q1_q2) or per % (m2, m3, r2_r1)."""
+    """Change of the straight-line slope of VREF, in ppm/K per mV (offset, q1_q2), per % (m2, m3, r2_r1) or per
+    sigma of the card's own draw (q1_is and the other card terms)."""
     nominal = _slope_ppm(perturbed_curve(design, "none", 0.0, table, cards))
     found = {}
-    for term, amount, per in (("offset", 1e-3, 1.0), ("q1_q2", 1e-3, 1.0), ("m2", 0.01, 1.0), ("m3", 0.01, 1.0),
-                              ("r2_r1", 0.01, 1.0)):
-        found[term] = (_slope_ppm(perturbed_curve(design, term, amount, table, cards)) - nominal) / per
+    steps = {term: 1e-3 for term in VOLTAGE_TERMS} | {term: 0.01 for term in RELATIVE_TERMS}
+    steps |= {term: _card_sigma(design, term, table) for term in CARD_TERMS}
+    for term, amount in steps.items():
+        found[term] = _slope_ppm(perturbed_curve(design, term, amount, table, cards)) - nominal
     return found
+
+
+def _card_sigma(design, term, table=None):
+    """One sigma of a card term's draw; the eight Q2 units draw apart, so their mean moves by 1/sqrt(8) of it."""
+    device, card_term = CARD_TERMS[term]
+    card = (table or kit.read_table())[design["unit"]]
+    sigma = card["sigma_is"] if card_term == "card_is" else card["sigma_bf"]
+    return sigma / math.sqrt(8) if device == "q2" else sigma
+
+
+def dies(design, table=None, cards=None, count=DIES, sets=DIE_SETS, seed=DIE_SEED):
+    """Box drift of sets of count dies of the ideal loop, each die with every error term drawn at its sigma: the
+    worst die of each set, their median as the predicted worst of count dies, and the mean and spread of all.
+
+    Each term moves VREF(T) by its one-sigma curve, scaled by the die's draw, which holds while every
+    error is small."""
+    terms = sigma_terms(design, table, cards)
+    sigmas = {"offset": terms["amplifier"]["sigma"], "m2": terms["m2"]["sigma"], "m3": terms["m3"]["sigma"],
+              "r2_r1": terms["r2_r1"]["sigma"]}
+    sigmas |= {term: _card_sigma(design, term, table) for term in CARD_TERMS}
+    nominal = perturbed_curve(design, "none", 0.0, table, cards)
+    moves = {}
+    for term, sigma in sigmas.items():
+        curve = perturbed_curve(design, term, sigma, table, cards)
+        moves[term] = [value - base for (_, value), (_, base) in zip(curve, nominal)]
+    draw = random.Random(seed)
+    worst, drifts = [], []
+    for _ in range(sets):
+        found = []
+        for _ in range(count):
+            scales = [(draw.gauss(0.0, 1.0), move) for move in moves.values()]
+            found.append(box_drift([(celsius, base + sum(scale * move[index] for scale, move in scales))
+                                    for index, (celsius, base) in enumerate(nominal)]))
+        worst.append(max(found))
+        drifts += found
+    mean = sum(drifts) / len(drifts)
+    return {"dies": count, "sets": sets, "seed": seed, "worst_ppm": statistics.median(worst),
+            "highest_ppm": max(worst), "mean_ppm": mean, "sd_ppm": statistics.stdev(drifts),
+            "nominal_ppm": box_drift(nominal)}
 
 
 def mirrored(group, vsg, corner="tt"):
@@ -393,168 +626,50 @@ def mirrored(group, vsg, corner="tt"):
 
 
 def supply_current(design, celsius, corner="nom", table=None, cards=None):
-    """Current from VDD: the three branches, and the master, tail, stage 2 and IBIAS leg that mirror them."""
+    """Current from VDD: the three branches, and the master, tail, stage 2, IBIAS leg and cascode bias that mirror
+    them."""
     counts = design["counts"]
     r1 = (counts["r1_segments"], counts["segment_w"], counts["segment_l"])
-    current = branch_current(design["unit"], r1, celsius, corner, table, cards)
-    fingers = design["m1_fingers"]
-    k = design["m3_fingers"] / fingers
+    current = branch_current(design["unit"], r1, celsius, corner, table, cards, design["p"])
+    unit = design["m2_fingers"]
+    k = design["m3_fingers"] / unit
     groups = design["groups"]
     mos_corner = {"nom": "tt", "low": "ff", "high": "ss"}[corner]
     source = groups["source"]
-    vsg = mos.vgs("pfet", source["w"], source["l"] * source["series"], current / fingers, mos_corner)
+    vsg = mos.vgs("pfet", source["w"], source["l"] * source["series"], current / unit, mos_corner)
     aux = mirrored(groups["aux"], vsg, mos_corner)
-    mirrors = 1 + design["tail_multiple"] + 1 + design["bias_multiple"]
-    return (2 + k) * current + mirrors * aux + STARTUP
+    mirrors = 1 + design["tail_multiple"] + 1 + design["bias_multiple"] + 1
+    return (design["p"] + 1 + k) * current + mirrors * aux + STARTUP
 
 
 def predict(design, table=None, cards=None):
     cards = cards or resistor.card()
     counts = design["counts"]
     r1 = (counts["r1_segments"], counts["segment_w"], counts["segment_l"])
-    k = design["m3_fingers"] / design["m1_fingers"]
+    k = design["m3_fingers"] / design["m2_fingers"]
     ratio = k * counts["r2_segments"] / counts["r1_segments"]
-    curve = vref_curve(design["unit"], r1, ratio, k, table=table, cards=cards)
+    curve = vref_curve(design["unit"], r1, ratio, k, table=table, cards=cards, p=design["p"])
     terms = sigma_terms(design, table, cards)
     sigma = math.sqrt(sum(term["vref_sigma_v"] ** 2 for name, term in terms.items() if name != "amplifier_parts"))
     return {
         "ratio": ratio,
+        "gain": ratio + _nf_vt(design, table) / dvbe(design["unit"], design["current_a"], ROOM, design["p"], table),
         "vref_v": _at_room(curve),
         "drift_ppm_per_k": box_drift(curve),
         "current_tt_a": supply_current(design, ROOM, "nom", table, cards),
-        "current_ff_hot_a": supply_current(design, 125.0, "low", table, cards) * 1.0,
+        "current_ff_hot_a": supply_current(design, 125.0, "low", table, cards),
         "sigma_v": sigma,
         "sigma_terms": terms,
         "tilt_ppm_per_k": tilts(design, table, cards),
+        "drift_dies": dies(design, table, cards),
         "device_area_um2": area(design),
-        "area_um2": _cell_area(design),
+        "area_um2": cells.predict(design),
     }
-
-
-def _cell_area(design):
-    from ourgauge import area as cells
-    return cells.predict(design)
 
 
 def area(design):
     """Gate, body and plate area of every device in the table, before wiring and spacing."""
     return sum(device["w"] * device["l"] for device in devices(design) if "w" in device)
-
-
-# the cell's devices, in the form every view reads
-
-SYMBOLS = {"pfet": "pfet_g5v0d10v5", "nfet": "nfet_g5v0d10v5", "res_high_po": "res_high_po",
-           "cap_mim_m3_1": "cap_mim_m3_1", "pnp": "pnp_05v5"}
-
-
-def _mos(name, group, pins, part):
-    return {"name": name, "kind": group["device"], "part": part, "pins": pins, "w": group["w"], "l": group["l"]}
-
-
-def _stack(prefix, group, drain, gate, source, bulk, part, fingers=1, inner=None):
-    """Fingers of series devices from source to drain; the device next to the drain is the last."""
-    found = []
-    for finger in range(1, fingers + 1):
-        below = source
-        for index in range(1, group["series"] + 1):
-            tag = f"{prefix}_{finger}_{index}" if fingers > 1 else f"{prefix}_{index}"
-            if group["series"] == 1:
-                tag = f"{prefix}_{finger}" if fingers > 1 else prefix
-            net = drain if index == group["series"] else (inner or prefix.lower()) + (f"_{finger}_{index}" if fingers > 1 else f"_{index}")
-            pins = {"D": net, "G": gate, "S": below, "B": bulk}
-            found.append(_mos(tag, group, pins, part))
-            below = net
-    return found
-
-
-def _chain(prefix, group, start, end, part):
-    found = []
-    for index in range(1, group["series"] + 1):
-        net = end if index == group["series"] else f"{prefix.lower()}_{index}"
-        found.append({"name": f"{prefix}_{index}", "kind": group["device"], "part": part,
-                      "pins": {"P": start, "M": net, "B": "VSS"}, "w": group["w"], "l": group["l"]})
-        start = net
-    return found
-
-
-def devices(design, startup=True):
-    """Every device of og_core with its pins, sizes and part; the array is one own subcell."""
-    groups = design["groups"]
-    p, q, k = design["m1_fingers"], design["m3_fingers"], design["bias_multiple"]
-    aux = groups["aux"]
-    found = []
-
-    # sources, their cascodes (gates on A) and the master
-    for name, drain, fingers in (("M1", "a", p), ("M2", "b", p), ("M3", "VREF", q)):
-        top = name.lower() + "d"
-        found += _stack(f"MP{name[1]}", groups["source"], top, "vg", "VDD", "VDD", name.lower(), fingers, inner=name.lower())
-        cascode = dict(groups["cascode"], w=_round(groups["cascode"]["w"] * fingers / p))
-        found.append(_mos(f"MC{name[1]}", cascode, {"D": drain, "G": "a", "S": top, "B": "VDD"}, "cascode"))
-    found += _stack("MPM", aux, "vg", "vg", "VDD", "VDD", "master")
-
-    # IBIAS leg
-    found += _stack("MPB", aux, "mbd", "vg", "VDD", "VDD", "ibias", k)
-    cascode = dict(groups["cascode"], w=_round(groups["cascode"]["w"] * k))
-    found.append(_mos("MCB", cascode, {"D": "IBIAS", "G": "a", "S": "mbd", "B": "VDD"}, "ibias"))
-
-    # error amplifier: pmos pair with its wells on the tail, nmos mirror, second stage
-    found += _stack("MPT", aux, "tail", "vg", "VDD", "VDD", "tail", design["tail_multiple"])
-    found.append(_mos("MPA", groups["pair"], {"D": "o1", "G": "a", "S": "tail", "B": "tail"}, "pair"))
-    found.append(_mos("MPB2", groups["pair"], {"D": "d1", "G": "b", "S": "tail", "B": "tail"}, "pair"))
-    found += _stack("MND", groups["load"], "d1", "d1", "VSS", "VSS", "load")
-    found += _stack("MNO", groups["load"], "o1", "d1", "VSS", "VSS", "load")
-    found += _stack("MNS", groups["load"], "o2", "o1", "VSS", "VSS", "stage2")
-    found += _stack("MPL", aux, "o2", "vg", "VDD", "VDD", "stage2")
-    found += _chain("RZ", groups["rz"], "o2", "cz", "compensation")
-    found.append({"name": "CC", "kind": "cap_mim_m3_1", "part": "compensation", "pins": {"c0": "o1", "c1": "cz"},
-                  "w": groups["cc"]["w"], "l": groups["cc"]["l"]})
-
-    # master sink, driven through RG, where the loop bench breaks the loop
-    found += _chain("RG", groups["rg"], "o2", "gn", "sink")
-    found += _stack("MNM", groups["sink"], "vg", "gn", "VSS", "VSS", "sink")
-
-    # start-up: a weak pull-up holds s high until VREF turns MOFF on
-    if startup:
-        found += _stack("MPU", groups["pullup"], "s", "VSS", "VDD", "VDD", "startup")
-        found.append(_mos("MNOFF", groups["switch"], {"D": "s", "G": "VREF", "S": "VSS", "B": "VSS"}, "startup"))
-        found += _stack("MNSU", groups["kick"], "vg", "s", "VSS", "VSS", "startup")
-
-    # bipolars and resistors
-    found.append({"name": "XQ", "kind": f"og_pnp8_{design['unit']}", "part": "array",
-                  "pins": {"E1": "a", "E2": "e2", "VSS": "VSS"}})
-    model = kit.UNITS[design["unit"]].model.removeprefix("sky130_fd_pr__")
-    found.append({"name": "Q3", "kind": "pnp", "part": "q3", "model": model,
-                  "pins": {"collector": "VSS", "base": "VSS", "emitter": "e3"}})
-    found.append({"name": "Q3D", "kind": "pnp", "part": "q3", "model": model,
-                  "pins": {"collector": "VSS", "base": "VSS", "emitter": "VSS"}})
-    found += _chain("R1", groups["r1"], "b", "e2", "r1")
-    found += _chain("R2", groups["r2"], "VREF", "e3", "r2")
-    return found
-
-
-def schematic_devices(design, startup=True):
-    """The device table in the form the xschem writer takes."""
-    found = []
-    for device in devices(design, startup):
-        kind = device["kind"]
-        if kind in ("pfet", "nfet"):
-            symbol = f"sky130_fd_pr/{SYMBOLS[kind]}.sym"
-            params = {"W": device["w"], "L": device["l"], "nf": 1, "mult": 1, "model": SYMBOLS[kind], "spiceprefix": "X"}
-        elif kind == "res_high_po":
-            symbol = "sky130_fd_pr/res_high_po.sym"
-            params = {"W": device["w"], "L": device["l"], "model": "res_high_po", "spiceprefix": "X", "mult": 1}
-        elif kind == "cap_mim_m3_1":
-            symbol = "sky130_fd_pr/cap_mim_m3_1.sym"
-            params = {"W": device["w"], "L": device["l"], "MF": 1, "model": "cap_mim_m3_1", "spiceprefix": "X"}
-        elif kind == "pnp":
-            symbol = "sky130_fd_pr/pnp_05v5.sym"
-            params = {"model": device["model"], "m": 1, "spiceprefix": "X"}
-        else:
-            symbol = f"{kind}.sym"
-            params = {}
-        name = device["name"] if kind != f"og_pnp8_{design['unit']}" or device["name"].startswith("X") else "X" + device["name"]
-        found.append({"name": name, "symbol": symbol, "pins": device["pins"], "params": params})
-    return found
 
 
 def record(design, command):

@@ -57,6 +57,6 @@ def test_prediction_is_cells_and_wiring():
 
 
 def test_unknown_device_fails(monkeypatch):
-    monkeypatch.setattr(area.core, "devices", lambda design: [{"name": "XL", "kind": "inductor", "part": "x"}])
+    monkeypatch.setattr(area.core_table, "devices", lambda design: [{"name": "XL", "kind": "inductor", "part": "x"}])
     with pytest.raises(area.AreaError, match="no cell size"):
         area.cells(DESIGN)

@@ -1,5 +1,6 @@
 import concurrent.futures
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -9,7 +10,9 @@ import pytest
 from ourgauge import core, kit, ngspice
 
 
-DESIGNS = {"w3p40": 1e-6, "w0p68": 0.5e-6}
+# unit, current and p of each ideal-loop case, all on 1.41 um segments
+POINTS = {"w3p40_p1": ("w3p40", 1e-6, 1), "w3p40_p4": ("w3p40", 1e-6, 4), "w0p68_p1": ("w0p68", 0.5e-6, 1)}
+SEGMENT_W = 1.41
 NEWTON_STEPS = 8
 RATIO_STEP = 0.001
 RATIO_SPAN = 1.0
@@ -23,14 +26,16 @@ def _chain(prefix, start, end, count, w, l):
             for index in range(count)]
 
 
-def _loop_deck(unit, counts, current):
-    """Q1, Q2 and Q3 with real R1 and R2 segments, fed by ideal sources of I, I and k I."""
+def _loop_deck(design):
+    """Q1, Q2 and Q3 with real R1 and R2 segments, fed by ideal sources of p I, I and k I."""
+    unit, current, p = design["unit"], design["current_a"], design["p"]
+    counts = design["counts"]
     model = kit.UNITS[unit].model
-    k = counts["m3_fingers"] / counts["m1_fingers"]
+    k = counts["m3_fingers"] / counts["m2_fingers"]
     w, l = counts["segment_w"], counts["segment_l"]
     body = [".option reltol=1e-6 vntol=1e-9 abstol=1e-15", f"xq1 0 0 a {model}",
             *(f"xq2_{index} 0 0 e2 {model}" for index in range(8)), f"xq3 0 0 e3 {model}",
-            f"ia 0 a {current}", f"ib 0 b {current}", f"i3 0 vref {k * current}",
+            f"ia 0 a {p * current}", f"ib 0 b {current}", f"i3 0 vref {k * current}",
             *_chain("r1", "b", "e2", counts["r1_segments"], w, l), *_chain("r2", "vref", "e3", counts["r2_segments"], w, l)]
 
     # ngspice's newton loses a high-gain loop around the pnps at some temperatures and falls back to a transient
@@ -38,9 +43,9 @@ def _loop_deck(unit, counts, current):
     # corrected by the balance over R1 until v(a) = v(b), starting at the design current, far from the zero state.
     temperatures = " ".join(str(celsius) for celsius in (core.ROOM, *core.TEMPERATURES))
     control = [f"let branch = {current}", f"foreach celsius {temperatures}", "option temp=$celsius",
-               f"repeat {NEWTON_STEPS}", "alter ia = const.branch", "alter ib = const.branch",
+               f"repeat {NEWTON_STEPS}", f"alter ia = {p}*const.branch", "alter ib = const.branch",
                f"alter i3 = {k}*const.branch", "op", "let const.branch = const.branch*(1+(v(a)-v(b))/(v(b)-v(e2)))",
-               "end", 'echo "row $celsius"', "let balance = v(a)-v(b)", "let used = @ia[dc]", "let veb3 = v(e3)",
+               "end", 'echo "row $celsius"', "let balance = v(a)-v(b)", "let used = @ib[dc]", "let veb3 = v(e3)",
                "let r2_drop = v(vref)-v(e3)", "print balance used veb3 r2_drop", "destroy all", "end"]
     return "\n".join(["* og_core ideal loop", ngspice.library("tt"), *body, ".control", *control, ".endc", ".end"]) + "\n"
 
@@ -55,8 +60,8 @@ def _rows(text):
     return found
 
 
-def _sweep(unit, counts):
-    rows = _rows(ngspice.run(_loop_deck(unit, counts, DESIGNS[unit])))
+def _sweep(design):
+    rows = _rows(ngspice.run(_loop_deck(design)))
     assert sorted(rows) == sorted((core.ROOM, *core.TEMPERATURES))
     return rows
 
@@ -87,45 +92,52 @@ def _optimum(rows, ratio):
 
 @pytest.fixture(scope="module")
 def designs():
-    return {unit: core.size(unit, current) for unit, current in DESIGNS.items()}
+    # w3p40 at p = 1 misses the worst-die target and w0p68 at 0.5 uA the sigma target, so both targets are lifted:
+    # the loop checks the drift equations, which neither target changes
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(core, "WORST_DRIFT_PPM", math.inf)
+        patch.setattr(core, "CORE_SIGMA", math.inf)
+        return {name: core.point(unit, current, p, SEGMENT_W) for name, (unit, current, p) in POINTS.items()}
 
 
 @pytest.fixture(scope="module")
 def loops(designs):
-    """The ideal loop of each design's counts over temperature, the two decks side by side."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(DESIGNS), os.cpu_count() or 1)) as pool:
-        runs = {unit: pool.submit(_sweep, unit, design["counts"]) for unit, design in designs.items()}
+    """The ideal loop of each design's counts over temperature, the decks side by side."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(designs), 8, os.cpu_count() or 1)) as pool:
+        runs = {name: pool.submit(_sweep, design) for name, design in designs.items()}
         found = {}
-        for unit, run in runs.items():
+        for name, run in runs.items():
             rows = run.result()
-            ratio = designs[unit]["predicted"]["ratio"]
-            found[unit] = {"rows": rows, "drift": _drift(rows, 1.0), "optimum": _optimum(rows, ratio)}
+            ratio = designs[name]["predicted"]["ratio"]
+            found[name] = {"rows": rows, "drift": _drift(rows, 1.0), "optimum": _optimum(rows, ratio)}
         return found
 
 
-@pytest.mark.parametrize("unit", DESIGNS)
-def test_ideal_loop_balances(loops, unit):
-    worst = max(abs(row["balance"]) for row in loops[unit]["rows"].values())
-    assert worst < 1e-6
+@pytest.mark.parametrize("name", POINTS)
+def test_ideal_loop_balances(loops, designs, name):
+    rows = loops[name]["rows"]
+    assert max(abs(row["balance"]) for row in rows.values()) < 1e-6
+    assert rows[core.ROOM]["used"] == pytest.approx(designs[name]["current_a"], rel=0.05)
 
 
-@pytest.mark.parametrize("unit", DESIGNS)
-def test_best_ratio_against_ngspice(loops, designs, unit):
-    counts = designs[unit]["counts"]
+@pytest.mark.parametrize("name", POINTS)
+def test_best_ratio_against_ngspice(loops, designs, name):
+    design = designs[name]
+    counts = design["counts"]
     r1 = (counts["r1_segments"], counts["segment_w"], counts["segment_l"])
-    k = counts["m3_fingers"] / counts["m1_fingers"]
-    ratio, _ = core.best_ratio(core.curves(unit, r1, k))
-    assert ratio == pytest.approx(loops[unit]["optimum"][0], abs=0.05)
+    k = counts["m3_fingers"] / counts["m2_fingers"]
+    ratio, _ = core.best_ratio(core.curves(design["unit"], r1, k, p=design["p"]))
+    assert ratio == pytest.approx(loops[name]["optimum"][0], abs=0.05)
 
 
-@pytest.mark.parametrize("unit", DESIGNS)
-def test_predicted_drift_against_ngspice(loops, designs, unit):
-    assert designs[unit]["predicted"]["drift_ppm_per_k"] == pytest.approx(loops[unit]["drift"], abs=5)
+@pytest.mark.parametrize("name", POINTS)
+def test_predicted_drift_against_ngspice(loops, designs, name):
+    assert designs[name]["predicted"]["drift_ppm_per_k"] == pytest.approx(loops[name]["drift"], abs=5)
 
 
-@pytest.mark.parametrize("unit", DESIGNS)
-def test_predicted_vref_against_ngspice(loops, designs, unit):
-    assert designs[unit]["predicted"]["vref_v"] == pytest.approx(_vref(loops[unit]["rows"], core.ROOM, 1.0), abs=2e-3)
+@pytest.mark.parametrize("name", POINTS)
+def test_predicted_vref_against_ngspice(loops, designs, name):
+    assert designs[name]["predicted"]["vref_v"] == pytest.approx(_vref(loops[name]["rows"], core.ROOM, 1.0), abs=2e-3)
 
 
 # supply current of the schematic
@@ -162,7 +174,7 @@ def supply(built_core):
     folder = built_core
     predicted = json.loads((folder / "design/og_core.json").read_text())["predicted"]
     netlist = folder / "netlist/og_core.spice"
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(CORNERS), os.cpu_count() or 1)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(CORNERS), 8, os.cpu_count() or 1)) as pool:
         runs = {name: pool.submit(_supply, netlist, *corner) for name, corner in CORNERS.items()}
         return predicted, {name: run.result() for name, run in runs.items()}
 

@@ -23,13 +23,18 @@ SENSITIVITY = {"offset": "offset_v_per_v", "q1_q2": "dvbe_v_per_v", "m2": "m2_v_
                "r2_r1": "r2_v_per_unit"}
 VOLTAGE_TERMS = ("offset", "q1_q2")
 
-WIDTH_SHORT = ("a W step of d moves the source current by only 0.915 d at 27 C (0.865 d at -40 C, 0.956 d at 120 C), "
-               "because the kit's width-dependent model terms scale the current less than W")
+WIDTH_SHORT = ("a W step of d moves the source current by only 0.942 d at 27 C (0.911 d at -40 C, 0.970 d at 125 C) "
+               "at the 2.92 um source fingers, because the kit's width-dependent model terms scale the current less "
+               "than W")
+WIDTH_TILT = ("the current's move under a W step rises from 0.911 d at -40 C to 0.970 d at 125 C, and that rise "
+              "alone tilts VREF by about {rise} ppm/K per % on top of 0.94 times the tool's tilt")
 KNOWN = {
-    ("sensitivity", "m2_width"): f"-0.799 V per unit W against -0.870 of the tool (8.1 % low): {WIDTH_SHORT}",
-    ("sensitivity", "m3_width"): f"0.539 V per unit W against 0.589 of the tool (8.5 % low): {WIDTH_SHORT}",
-    ("current", "m2_width"): f"the M2 to M1 current ratio moved by 0.915 d: {WIDTH_SHORT}",
-    ("current", "m3_width"): f"the M3 to M1 current ratio moved by 0.915 d: {WIDTH_SHORT}",
+    ("sensitivity", "m2_width"): f"-0.729 V per unit W against -0.771 of the tool (5.4 % low): {WIDTH_SHORT}",
+    ("sensitivity", "m3_width"): f"0.554 V per unit W against 0.588 of the tool (5.8 % low): {WIDTH_SHORT}",
+    ("current", "m2_width"): f"the M2 to M1 current ratio moved by 0.942 d: {WIDTH_SHORT}",
+    ("current", "m3_width"): f"the M3 to M1 current ratio moved by 0.942 d: {WIDTH_SHORT}",
+    ("tilt", "m2_width"): "-22.2 ppm/K per % of W against -21.1 of the tool (5.5 % high): " + WIDTH_TILT.format(rise=-2.2),
+    ("tilt", "m3_width"): "16.8 ppm/K per % of W against 15.9 of the tool (5.7 % high): " + WIDTH_TILT.format(rise=1.7),
 }
 
 
@@ -43,7 +48,8 @@ def _group(design, prefix):
 
 
 def _perturbed(netlist, design, case=None, amount=0.0):
-    """The og_core netlist with one error and a 0 V source that reads the M1 current; also the error made."""
+    """The og_core netlist with one error and a 0 V source in series with MC1's drain, which reads the current of
+    every M1 finger; also the error made."""
     term, method, _ = CASES[case] if case else (None, None, None)
     targets = {"offset": {"XMPB2"}, "q1_q2": {"XQ"}, "m2": _group(design, "MP2_"), "m3": _group(design, "MP3_"),
                "r2_r1": _group(design, "R2_"), None: set()}[term]
@@ -118,7 +124,7 @@ def runs(design):
         step = (case, sign * CASES[case][2]) if sign else ()
         text, made[case, sign] = _perturbed(netlist, record, *step)
         decks[case, sign] = _deck(text)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(decks), os.cpu_count() or 1)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(decks), 8, os.cpu_count() or 1)) as pool:
         futures = {key: pool.submit(_simulate, deck) for key, deck in decks.items()}
         results = {key: future.result() for key, future in futures.items()}
     return {key: results[key] | {"made": made[key]} for key in keys}
@@ -162,21 +168,20 @@ def test_halves_agree(measured, case):
 
 @pytest.mark.parametrize("case", _cases("current", [name for name in CASES if CASES[name][0] in ("m2", "m3")]))
 def test_source_current_moves_by_the_step(measured, case):
-    # the R1 current alone moves by about -0.48 d because M1 follows through the loop, so it is read against M1
+    # the R1 current alone moves by -d / ln(8p) because M1 follows through the loop, so it is read against M1
     assert measured[case]["current"] == pytest.approx(1.0, rel=0.05)
 
 
 def test_r1_reading_matches_m1(design, runs):
-    record = design[0]
+    record, netlist = design
+    assert len(re.findall(r"(?m)^XMP1_\S+ m1d ", netlist)) == record["p"] * record["m2_fingers"]
     r1 = record["groups"]["r1"]
     ohms = r1["series"] * resistor.resistance(r1["w"], r1["l"])
     nominal = runs["nominal", 0]
-    assert nominal["across_r1"] / ohms == pytest.approx(nominal["m1"], rel=0.02)
+    assert nominal["across_r1"] / ohms == pytest.approx(nominal["m1"] / record["p"], rel=0.02)
 
 
 @pytest.mark.parametrize("case", _cases("tilt"))
 def test_tilt(design, measured, case):
-    term = CASES[case][0]
-    expected = core.tilts(design[0])[term]
-    tolerance = max(0.1 * abs(expected), 0.1) if term in VOLTAGE_TERMS else 0.1 * abs(expected)
-    assert measured[case]["tilt"] == pytest.approx(expected, abs=tolerance)
+    expected = core.tilts(design[0])[CASES[case][0]]
+    assert measured[case]["tilt"] == pytest.approx(expected, rel=0.05)

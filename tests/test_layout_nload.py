@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -105,10 +106,55 @@ def test_pins(design, drawn):
     nets = [net for net, _ in block.pins]
     assert len(nets) == len(set(nets))
     ends = {net for chain in core_nload.chains(design).values() for net in (chain.source, chain.drain, chain.gate)}
-    assert set(nets) == ends == {"VSS", "d1", "o1", "o2", "vg", "gn", "s", "VREF"}
+    assert set(nets) == ends == {"VSS", "d1", "o1", "o2", "vg", "vc", "gn", "s", "VREF"}
     assert block.cell.bbox().bottom == 0
 
 
+def _active(text):
+    return [device for device in _extracted(text) if len(set(device["pins"].values())) > 1]
+
+
+def _walk(devices, start, stop):
+    """The nets met from start along a chain of series devices up to the net stop, each device taken once."""
+    nets, left = [start], list(devices)
+    while nets[-1] != stop:
+        step = [device for device in left if nets[-1] in (device["pins"]["S"], device["pins"]["D"])]
+        if not step:
+            break
+        assert len(step) == 1, f"{len(step)} devices continue from {nets[-1]}"
+        left.remove(step[0])
+        pins = step[0]["pins"]
+        nets.append(pins["D"] if pins["S"] == nets[-1] else pins["S"])
+    return nets
+
+
+def test_sink_copy_on_its_nets(design, drawn):
+    _, _, _, text = drawn
+    table = {device["name"]: device for device in _nfets(design)}
+    sink, copy = table[core_nload.SINK], table[core_nload.SINK_COPY]
+    assert copy["pins"]["G"] == sink["pins"]["G"] and copy["pins"]["D"] != sink["pins"]["D"]
+    found = [device for device in _active(text) if device["pins"]["G"] == sink["pins"]["G"]]
+    assert sorted(map(_size, found)) == [_size(sink), _size(copy)]
+    assert sorted(tuple(sorted((device["pins"]["D"], device["pins"]["S"]))) for device in found) == \
+        sorted(tuple(sorted((device["pins"]["D"], device["pins"]["S"]))) for device in (sink, copy))
+    assert {device["pins"]["B"] for device in found} == {"VSS"}
+
+
+def test_kick_chains_on_their_nets(design, drawn):
+    _, _, _, text = drawn
+    chains = core_nload.chains(design)
+    kick, copy = chains[core_nload.KICK], chains[core_nload.KICK_COPY]
+    assert kick.gate == copy.gate and {kick.drain, copy.drain} == {"vg", "vc"}
+    found = [device for device in _active(text) if device["pins"]["G"] == kick.gate]
+    assert len(found) == len(kick.devices) + len(copy.devices)
+    inner = []
+    for chain in (kick, copy):
+        # both chains start on VSS, so each is walked back from its drain
+        nets = _walk(found, chain.drain, "VSS")
+        assert nets[-1] == "VSS" and len(nets) == len(chain.devices) + 1, nets
+        assert all(re.fullmatch(r"a_\d+_\d+#", net) for net in nets[1:-1]), nets
+        inner += nets[1:-1]
+    assert len(set(inner)) == len(inner)
 def test_band_holds_only_pin_stubs(drawn):
     _, _, block, _ = drawn
     layout = block.cell.layout()
@@ -189,12 +235,13 @@ def _table(monkeypatch, change):
 def test_block_without_startup(design, monkeypatch, tmp_path):
     full = _table(monkeypatch, lambda table: [device for device in table if device["part"] != "startup"])
     startup = [device for device in full(design) if device["part"] == "startup" and device["kind"] == "nfet"]
-    assert {core_nload._prefix(device["name"])[0] for device in startup} == {core_nload.SWITCH, core_nload.KICK}
+    assert {core_nload._prefix(device["name"])[0] for device in startup} == {core_nload.SWITCH, core_nload.KICK,
+                                                                             core_nload.KICK_COPY}
     layout = draw.draw_devices(core_nload.devices(design), tmp_path / "devices")
     block = core_nload.build(layout, design)
     nets = [net for net, _ in block.pins]
     assert len(nets) == len(set(nets))
-    assert set(nets) == {"VSS", "d1", "o1", "o2", "vg", "gn"}
+    assert set(nets) == {"VSS", "d1", "o1", "o2", "vg", "vc", "gn"}
 
     gds = draw.write_block(block, tmp_path / f"{core_nload.CELL}.gds")
     found = _extracted(draw.extract(gds, core_nload.CELL, tmp_path / "extract"))
@@ -211,11 +258,32 @@ def test_block_without_startup(design, monkeypatch, tmp_path):
 @pytest.mark.parametrize("dropped, message", [
     ({core_nload.SWITCH}, f"no {core_nload.SWITCH}"),
     ({core_nload.KICK}, f"no {core_nload.KICK}"),
+    ({core_nload.KICK_COPY}, f"no {core_nload.KICK_COPY}"),
     ({core_nload.SWITCH, core_nload.KICK}, f"no {core_nload.SWITCH}, {core_nload.KICK}"),
 ])
 def test_part_of_startup_raises(design, monkeypatch, dropped, message):
     # the pull-up stays in the table, so og_core still has a start-up circuit and its nfets must be drawn
     _table(monkeypatch, lambda table: [device for device in table
                                        if core_nload._prefix(device["name"])[0] not in dropped])
+    with pytest.raises(draw.DrawError, match=message):
+        core_nload.devices(design)
+
+
+def test_missing_sink_copy_raises(design, monkeypatch):
+    _table(monkeypatch, lambda table: [device for device in table
+                                       if core_nload._prefix(device["name"])[0] != core_nload.SINK_COPY])
+    with pytest.raises(draw.DrawError, match=f"no {core_nload.SINK_COPY}"):
+        core_nload.devices(design)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"w": 4.0}, "differ in size"),
+    ({"pins": {"D": "vc", "G": "vc", "S": "VSS", "B": "VSS"}}, "share its gate"),
+])
+def test_sink_copy_unlike_the_sink_raises(design, monkeypatch, change, message):
+    def edit(table):
+        return [dict(device, **change) if device["name"] == core_nload.SINK_COPY else device for device in table]
+
+    _table(monkeypatch, edit)
     with pytest.raises(draw.DrawError, match=message):
         core_nload.devices(design)

@@ -49,9 +49,12 @@ def _merged(found):
 
 def test_folding(design):
     assert core_pair.fold(160) == (3, 26.67)
+    assert core_pair.fold(48) == (1, 24.0)
+    pair = next(device for device in core.devices(design) if device["part"] == "pair")
+    fingers, finger = core_pair.fold(pair["w"])
     half, dummy = core_pair.devices(design)
-    assert half[2] == {"w": 26.67, "l": 20, "nf": 3, "guard": 1}
-    assert dummy[2] == {"w": 26.67, "l": 20, "nf": 1, "guard": 1}
+    assert half[2] == {"w": finger, "l": 20, "nf": fingers, "guard": 1}
+    assert dummy[2] == {"w": finger, "l": 20, "nf": 1, "guard": 1}
     for w in (40, 160, 333):
         fingers, finger = core_pair.fold(w)
         assert finger <= core_pair.FINGER_LIMIT

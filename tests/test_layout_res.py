@@ -10,7 +10,8 @@ from ourgauge import core
 from ourgauge.layout import core_res, draw
 
 ROOT = Path(__file__).resolve().parents[1]
-CHAINS = ("r1", "r2", core_res.ZERO)
+CHAINS = ("r1", "r2", core_res.ZERO, core_res.BIAS)
+ENDS = {"o2", "cz", "VDD", "vx"}
 
 
 def _design():
@@ -18,9 +19,10 @@ def _design():
 
 
 def _resized():
-    # an even RZ has both its ends on the block's left side
+    # an even RZ has both its ends on one side and an odd RB one end on each, and both are shorter than the row
     design = _design()
     design["groups"]["rz"].update(series=4, l=60.0)
+    design["groups"]["rb"].update(series=5, l=90.0)
     return design
 
 
@@ -90,7 +92,7 @@ def test_chains_run_between_their_pins(drawn):
     design, _, _, _, spice = drawn
     found = [resistor for resistor in _resistors(spice) if set(resistor["ends"]) != {"VSS"}]
     degree = Counter(net for resistor in found for net in resistor["ends"])
-    labelled = {"b", "e2", "VREF", "e3", "VSS", "o2", "cz"}
+    labelled = {"b", "e2", "VREF", "e3", "VSS", "o2", "cz", "VDD", "vx"}
     for chain in _chains(design).values():
         net, used = chain[0]["pins"]["P"], []
         for _ in chain:
@@ -107,7 +109,7 @@ def test_chains_run_between_their_pins(drawn):
 
 def test_pins_and_pin_band(drawn):
     _, _, block, gds, _ = drawn
-    assert sorted({net for net, _ in block.pins}) == ["VREF", "VSS", "b", "cz", "e2", "e3", "o2"]
+    assert sorted({net for net, _ in block.pins}) == ["VDD", "VREF", "VSS", "b", "cz", "e2", "e3", "o2", "vx"]
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(core_res.CELL)
@@ -122,23 +124,41 @@ def test_pins_and_pin_band(drawn):
     assert all(stub.bbox().width() == draw.PIN_WIDTH for stub in stubs.each())
 
 
-def test_rz_lies_beyond_the_row(drawn):
+def test_rz_and_rb_lie_beyond_the_row(drawn):
     design, _, block, gds, _ = drawn
-    (row, _, _), (zero, _, _) = core_res.devices(design)
+    (row, _, _), (zero, _, _), (bias, _, _) = core_res.devices(design)
     layout = db.Layout()
     layout.read(str(gds))
     boxes = {inst.cell.name: inst.bbox() for inst in layout.cell(core_res.CELL).each_inst()}
     assert boxes[zero].bottom > boxes[row].top
-    assert boxes[row].left < boxes[zero].left and boxes[zero].right < boxes[row].right
+    assert boxes[bias].bottom > boxes[zero].top
+    # each turned so that its segments run along the row, and centred on it
+    for name in (row, zero, bias):
+        assert boxes[name].width() > boxes[name].height()
+        assert abs(boxes[name].center().x - boxes[row].center().x) <= 5
 
-    # its ends come down outside the row's own pins
-    ends = {"o2", "cz"}
-    inner = [x for net, x in block.pins if net not in ends]
+    # their ends come down outside the row's own pins
+    inner = [x for net, x in block.pins if net not in ENDS]
     for net, x in block.pins:
-        if net in ends:
+        if net in ENDS:
             assert x < min(inner) or x > max(inner), net
 
 
+def test_rb_runs_from_vdd_to_vx(drawn):
+    design, _, block, _, spice = drawn
+    bias = _chains(design)[core_res.BIAS]
+    assert (bias[0]["pins"]["P"], bias[-1]["pins"]["M"]) == ("VDD", "vx")
+    assert {"VDD", "vx"} <= {net for net, _ in block.pins}
+    found = [resistor for resistor in _resistors(spice) if resistor["model"] == _model(bias[0])
+             and resistor["l"] == bias[0]["l"]]
+    assert len(found) == len(bias)
+    net = "VDD"
+    for _ in bias:
+        step = [resistor for resistor in found if net in resistor["ends"]]
+        assert len(step) == 1, net
+        found.remove(step[0])
+        net = next(end for end in step[0]["ends"] if end != net)
+    assert net == "vx" and not found
 def test_missing_device_cell_raises(design):
     with pytest.raises(draw.DrawError, match="no device cell"):
         core_res.build(db.Layout(), design)
@@ -149,22 +169,23 @@ def test_cell_of_another_row_raises(drawn):
     names = [name for name, _, _ in core_res.devices(design)]
     shorter = copy.deepcopy(design)
     shorter["groups"]["r2"]["series"] -= 1
-    (wanted, _, _), _ = core_res.devices(shorter)
+    wanted = core_res.devices(shorter)[0][0]
     layout = draw.read_devices(folder / "devices", names)
     layout.cell(names[0]).name = wanted
     with pytest.raises(draw.DrawError, match="segments, the row needs"):
         core_res.build(layout, shorter)
 
 
-def test_rz_cell_of_another_count_raises(drawn):
+@pytest.mark.parametrize("group, index, what", [("rz", 1, "RZ"), ("rb", 2, "RB")])
+def test_stacked_cell_of_another_count_raises(drawn, group, index, what):
     design, folder, _, _, _ = drawn
     names = [name for name, _, _ in core_res.devices(design)]
     longer = copy.deepcopy(design)
-    longer["groups"]["rz"]["series"] += 1
-    _, (wanted, _, _) = core_res.devices(longer)
+    longer["groups"][group]["series"] += 1
+    wanted = core_res.devices(longer)[index][0]
     layout = draw.read_devices(folder / "devices", names)
-    layout.cell(names[1]).name = wanted
-    with pytest.raises(draw.DrawError, match="RZ needs"):
+    layout.cell(names[index]).name = wanted
+    with pytest.raises(draw.DrawError, match=f"{what} needs"):
         core_res.build(layout, longer)
 
 
@@ -181,3 +202,28 @@ def test_unmatched_segments_raise(design):
     unmade["groups"]["rz"]["w"] = 0.5
     with pytest.raises(draw.DrawError, match="no res_high_po generator"):
         core_res.devices(unmade)
+    unmade = copy.deepcopy(design)
+    unmade["groups"]["rb"]["w"] = 0.5
+    with pytest.raises(draw.DrawError, match="no res_high_po generator"):
+        core_res.devices(unmade)
+
+
+def test_missing_rb_raises(design, monkeypatch):
+    original = core.devices
+    monkeypatch.setattr(core, "devices", lambda design, startup=True: [
+        device for device in original(design, startup) if device["part"] != core_res.BIAS])
+    with pytest.raises(draw.DrawError, match=f"no {core_res.BIAS} chain"):
+        core_res.devices(design)
+
+
+def test_broken_rb_raises(design, monkeypatch):
+    original = core.devices
+
+    def broken(design, startup=True):
+        table = original(design, startup)
+        return [dict(device, pins=dict(device["pins"], P="VDD")) if device["name"] == "RB_2" else device
+                for device in table]
+
+    monkeypatch.setattr(core, "devices", broken)
+    with pytest.raises(draw.DrawError, match="RB_1 and RB_2 are not in series"):
+        core_res.devices(design)

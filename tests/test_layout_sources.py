@@ -55,7 +55,8 @@ def _expected(design):
     found = sources.members(design)
     names = {device["name"] for part in found.sources.values() for chain in part for device in chain}
     names |= {device["name"] for device in list(found.cascodes.values()) + found.tails + found.pullup}
-    names |= {found.master["name"], found.bias["name"], found.bias_cascode["name"], found.load["name"]}
+    names |= {found.master["name"], found.bias["name"], found.bias_cascode["name"], found.load["name"],
+              found.replica["name"]}
     return [("pfet_g5v0d10v5", round(device["w"], 3), round(device["l"], 3), device["pins"])
             for device in core.devices(design) if device["name"] in names]
 
@@ -88,13 +89,77 @@ def test_centroid_order():
         sources.centroid_order({"A": 3, "B": 3, "C": 4})
 
 
+def test_arrangement():
+    rows = sources.arrangement({"m1": 12, "m2": 4, "m3": 3})
+    assert rows[0] == rows[-1] == (sources.DUMMY, sources.DUMMY)
+    assert len(rows) == 13
+    middle = [index for index, roles in enumerate(rows) if len(roles) == 1]
+    assert middle == [5, 6, 7] and {rows[index] for index in middle} == {("m3",)}
+    assert all(len(set(roles)) == 1 for roles in rows)
+    assert rows == rows[::-1]
+    with pytest.raises(draw.DrawError, match="more than one is odd"):
+        sources.arrangement({"m1": 9, "m2": 3, "m3": 3})
+    with pytest.raises(draw.DrawError, match="split the centred rows"):
+        sources.arrangement({"m1": 6, "m2": 4, "m3": 3})
+
+
+def _chain_centres(design, block):
+    """(role, x, y) of the centre of each chain cell in the block, in the order of the arrangement."""
+    found = sources.members(design)
+    rows = sources.arrangement({part: len(found.sources[part]) for part in sources.GROUP})
+    names = sources.chain_cells(design)
+    boxes = [instance.bbox() for instance in block.cell.each_inst() if instance.cell.name in names]
+    by_height = collections.defaultdict(list)
+    for box in boxes:
+        by_height[box.center().y].append(box)
+    assert len(by_height) == len(rows)
+    centres = []
+    for roles, height in zip(rows, sorted(by_height)):
+        row = sorted(by_height[height], key=lambda box: box.left)
+        assert len(row) == len(roles)
+        centres += [(role, box.center().x, box.center().y) for role, box in zip(roles, row)]
+    return rows, boxes, centres
+
+
+def test_parts_share_one_centroid_across_both_columns(built):
+    design, block, *_ = built
+    _assert_common_centroid(design, block)
+
+
+def _assert_common_centroid(design, block):
+    _, boxes, centres = _chain_centres(design, block)
+    whole = db.Box()
+    for box in boxes:
+        whole += box
+    middle = whole.center()
+    for part in sources.GROUP:
+        places = [(x, y) for role, x, y in centres if role == part]
+        assert sum(x for x, _ in places) == middle.x * len(places), part
+        assert sum(y for _, y in places) == middle.y * len(places), part
+        left = [x for x, _ in places if x < middle.x]
+        right = [x for x, _ in places if x > middle.x]
+        assert len(left) == len(right), part
+
+    # a dummy at each end of each column
+    dummies = [(x, y) for role, x, y in centres if role == sources.DUMMY]
+    assert len(dummies) == 4
+    assert {y for _, y in dummies} == {min(y for _, _, y in centres), max(y for _, _, y in centres)}
+    assert len({x for x, _ in dummies}) == 2
+
+
 def test_pins_and_size(built):
     design, block, *_ = built
-    assert {net for net, _ in block.pins} == {"VDD", "vg", "a", "b", "VREF", "IBIAS", "tail", "o2", "s", "VSS"}
+    assert {net for net, _ in block.pins} == {"VDD", "vg", "a", "b", "VREF", "IBIAS", "tail", "o2", "s", "VSS",
+                                              "vc", "vx"}
     box = block.cell.bbox()
     assert box.left >= 0 and box.bottom == 0
-    assert 75000 <= box.width() <= 90000
+    assert 185000 <= box.width() <= 195000
+    assert 60000 <= box.height() <= 67000
     assert all(x % 5 == 0 for _, x in block.pins)
+
+    # nothing stands above the columns' top rings
+    _, boxes, _ = _chain_centres(design, block)
+    assert box.top == max(chain.top for chain in boxes)
 
 
 def test_extraction_matches_the_table(built):
@@ -112,13 +177,32 @@ def test_extraction_matches_the_table(built):
     assert _free_nets(drawn, labels) == _free_nets(expected, labels)
 
 
+def test_cascode_line_and_replica(built):
+    design, block, netlist, *_ = built
+    labels = {net for net, _ in block.pins}
+    assert {"vc", "vx"} <= labels
+    found = _extracted(netlist)
+    replica = sources.members(design).replica
+    on_line = [device for device in core.devices(design) if device["part"] in ("cascode", "ibias", "vcbias")
+               and device["kind"] == "pfet" and device["pins"]["G"] == "vc"]
+    assert len(on_line) == 5
+    assert (collections.Counter((round(d["w"], 3), round(d["l"], 3)) for d in on_line) ==
+            collections.Counter((w, l) for _, w, l, pins in found if pins["G"] == "vc"))
+    diodes = [(w, l, pins) for _, w, l, pins in found if pins["G"] == "vc" and "vc" in (pins["D"], pins["S"])]
+    assert len(diodes) == 1
+    w, l, pins = diodes[0]
+    assert (w, l) == (round(replica["w"], 3), round(replica["l"], 3))
+    assert {pins["D"], pins["S"]} == {"vc", "vx"} and pins["B"] == "VDD"
+
+
 def test_resized_design_draws(tmp_path):
     design = _design(m3_fingers=5)
     layout = draw.draw_devices(sources.devices(design), tmp_path)
     block = sources.build(layout, design)
-    chain = sources.devices(design)[0][0]
-    placed = [instance for instance in block.cell.each_inst() if instance.cell.name == chain]
-    assert len(placed) == 2 * design["m1_fingers"] + 5 + 2
+    names = sources.chain_cells(design)
+    placed = [instance for instance in block.cell.each_inst() if instance.cell.name in names]
+    assert len(placed) == sum(core.fingers(design).values()) + 4
+    _assert_common_centroid(design, block)
 
 
 def test_missing_device_cell_raises(built):
@@ -155,7 +239,7 @@ def test_block_without_startup(tmp_path, monkeypatch):
     layout = draw.draw_devices(sources.devices(design), tmp_path / "devices")
     block = sources.build(layout, design)
     labels = {net for net, _ in block.pins}
-    assert labels == {"VDD", "vg", "a", "b", "VREF", "IBIAS", "tail", "o2"}
+    assert labels == {"VDD", "vg", "a", "b", "VREF", "IBIAS", "tail", "o2", "vc", "vx"}
     pullup_nets = {net for device in startup if device["kind"] == "pfet" for net in device["pins"].values()}
     assert pullup_nets - {"VDD"} >= {"s", "VSS"}
     assert not labels & (pullup_nets - {"VDD"})
@@ -191,6 +275,29 @@ def _mixed_pullup(table):
     (_mixed_pullup, "pull-up devices differ in size"),
 ])
 def test_malformed_startup_raises(monkeypatch, change, message):
+    _table(monkeypatch, change)
+    with pytest.raises(draw.DrawError, match=message):
+        sources.members(_design())
+
+
+def _rename(name, terminal, net):
+    def change(table):
+        return [dict(device, pins=dict(device["pins"], **{terminal: net})) if device["name"] == name else device
+                for device in table]
+    return change
+
+
+def _without_replica(table):
+    return [device for device in table if device["name"] != "MPC"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (_without_replica, "0 cascode bias replicas"),
+    (_rename("MC2", "G", "a"), "cascode gates"),
+    (_rename("MPC", "D", "vx2"), "must share one net"),
+    (_rename("MPC", "S", "vc"), "source must leave"),
+])
+def test_malformed_cascode_bias_raises(monkeypatch, change, message):
     _table(monkeypatch, change)
     with pytest.raises(draw.DrawError, match=message):
         sources.members(_design())

@@ -53,7 +53,8 @@ def test_size_writes_the_committed_record(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert f"wrote {tmp_path / 'og_core.json'}" in printed
     least = min(committed["headroom"], key=lambda stack: stack["margin"])
-    assert f"least headroom: {least['name']} at {least['corner']}, {least['margin'] * 1e3:.0f} mV" in printed
+    assert (f"least headroom: {least['name']} at {least['corner']} with {least['resistors']} resistors and "
+            f"{least['vdd']:.1f} V, {least['margin'] * 1e3:.0f} mV") in printed
 
 
 @pytest.mark.parametrize("command", ["build", "size"])
@@ -66,8 +67,9 @@ def test_bad_specifications_stop(tmp_path, command, case, words):
 
 def test_short_headroom_stops_sizing(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    monkeypatch.setattr(core, "MARGIN", 2.0)
-    with pytest.raises(SystemExit, match=r"^ourgauge: og_core: source at ss is \d+ mV short"):
+    monkeypatch.setattr(core, "MARGIN", 0.8)
+    with pytest.raises(SystemExit, match=r"^ourgauge: og_core: no design meets its targets: p = 1, 0.69 um segments: "
+                                         r".* is \d+ mV short"):
         cli.main(["size", "specs/sky130_3v3.toml", "--out", str(tmp_path)])
     assert files(tmp_path) == []
 
@@ -78,4 +80,4 @@ def test_least_headroom_either_order(order):
     stacks = copy.deepcopy(design["headroom"])
     least = min(stacks, key=lambda stack: stack["margin"])
     design["headroom"] = stacks[::order]
-    assert f"least headroom: {least['name']} at {least['corner']}," in cli.show_core(design)
+    assert f"least headroom: {least['name']} at {least['corner']} with {least['resistors']} resistors" in cli.show_core(design)

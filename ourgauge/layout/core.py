@@ -21,6 +21,9 @@ TRACK_WIDTH = 400
 MARGIN = 1000
 # a stub from above and one from below must not meet when closer than this in x
 CLEAR = draw.PIN_WIDTH + 400
+# steps of the lower row, in dbu, tried in turn until the tracks can be ordered
+SHIFT = 500
+SHIFTS = 20
 
 
 class LayoutError(Exception):
@@ -63,17 +66,26 @@ def assemble(layout, design):
     upper = [module.build(layout, design) for module in UPPER]
     lower = [module.build(layout, design) for module in LOWER]
 
-    # rows, left to right
-    pins = []
-    placed = []
-    for row, blocks in (("upper", upper), ("lower", lower)):
-        x = 0
-        for block in blocks:
-            box = block.cell.bbox()
-            offset = x - box.left
-            placed.append((row, block, offset))
-            pins += [(net, offset + pin_x, row) for net, pin_x in block.pins]
-            x += box.width() + GAP
+    # rows, left to right; the lower row steps right until no stub from above meets two from below in a cycle
+    for shift in range(0, SHIFTS * SHIFT, SHIFT):
+        pins = []
+        placed = []
+        for row, blocks in (("upper", upper), ("lower", lower)):
+            x = shift if row == "lower" else 0
+            for block in blocks:
+                box = block.cell.bbox()
+                offset = x - box.left
+                placed.append((row, block, offset))
+                pins += [(net, offset + pin_x, row) for net, pin_x in block.pins]
+                x += box.width() + GAP
+        try:
+            tracks = _order(pins)
+        except LayoutError as error:
+            failed = error
+            continue
+        break
+    else:
+        raise failed
 
     # nets leaving one block only are an open wire, unless they are ports
     for net in {net for net, _, _ in pins}:
@@ -81,7 +93,6 @@ def assemble(layout, design):
         if count < 2 and net not in PORTS:
             raise LayoutError(f"net {net} leaves only one block")
 
-    tracks = _order(pins)
     height = 2 * MARGIN + len(tracks) * TRACK
     level = {net: height - MARGIN - TRACK // 2 - index * TRACK for index, net in enumerate(tracks)}
     for row, block, offset in placed:

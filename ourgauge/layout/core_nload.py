@@ -1,5 +1,5 @@
-"""og_core's nfets in one block: the mirror load as a common-centroid quad, the second stage, the sink and, when
-og_core has them, the start-up switch and kick chain."""
+"""og_core's nfets in one block: the mirror load as a common-centroid quad, the second stage, the master sink with
+its copy for the cascode bias and, when og_core has them, the start-up switch and the two kick chains."""
 
 import dataclasses
 
@@ -12,8 +12,11 @@ CELL = "og_core_nload"
 LOAD = ("MND", "MNO")
 STAGE = "MNS"
 SINK = "MNM"
+# the copy of the master sink that sinks the cascode bias current; the two are the fingers of one cell
+SINK_COPY = "MNC"
 SWITCH = "MNOFF"
 KICK = "MNSU"
+KICK_COPY = "MNSV"
 STARTUP = "startup"
 # the load quad by (column, row): each device's chain and its index in it, every chain on one diagonal; the
 # columns 0 and 3 hold the dummies
@@ -73,9 +76,9 @@ def chains(design):
         first, last = members[0], members[-1]
         found[prefix] = Chain(prefix, members, first["pins"]["S"], last["pins"]["D"], first["pins"]["G"],
                               first["pins"]["B"], first["w"], first["l"])
-    needed = (*LOAD, STAGE, SINK)
+    needed = (*LOAD, STAGE, SINK, SINK_COPY)
     if any(device["part"] == STARTUP for device in table):
-        needed += (SWITCH, KICK)
+        needed += (SWITCH, KICK, KICK_COPY)
     missing = [name for name in needed if name not in found]
     if missing:
         raise draw.DrawError(f"og_core has no {', '.join(missing)} among its nfets")
@@ -93,10 +96,33 @@ def _load(found):
     return diode, output
 
 
+def _sinks(found):
+    sink, copy = found[SINK], found[SINK_COPY]
+    if len(sink.devices) != 1 or len(copy.devices) != 1:
+        raise draw.DrawError(f"{sink.name} and {copy.name} must be single devices")
+    if (sink.w, sink.l) != (copy.w, copy.l):
+        raise draw.DrawError(f"{sink.name} and {copy.name} differ in size")
+    if sink.gate != copy.gate:
+        raise draw.DrawError(f"{copy.name} must share its gate with {sink.name}")
+    if sink.drain == copy.drain:
+        raise draw.DrawError(f"{sink.name} and {copy.name} must have drains of their own")
+    return sink, copy
+
+
+def _entries(found):
+    """{role: device cell entry}; the sink and its copy are the two fingers of one cell."""
+    entries = {STAGE: found[STAGE].entry(), SINK: found[SINK].entry(2)}
+    for name in (SWITCH, KICK, KICK_COPY):
+        if name in found:
+            entries[name] = found[name].entry()
+    return entries
+
+
 def devices(design):
     found = chains(design)
     diode, _ = _load(found)
-    entries = [diode.entry(1)] + [found[name].entry() for name in (STAGE, SINK, SWITCH, KICK) if name in found]
+    _sinks(found)
+    entries = [diode.entry(1), *_entries(found).values()]
     unique = {}
     for entry in entries:
         unique.setdefault(entry[0], entry)
@@ -258,50 +284,47 @@ def _quad(cell, layout, unit):
 
 
 def _rows(cell, layout, names, quad):
-    """The second stage on the quad, the start-up chain on top and the sink and switch hanging from it."""
-    x0 = quad[0, 0].frame.left
-    stage, sink = _size(layout, names[STAGE]), _size(layout, names[SINK])
+    """The second stage and the sinks on the quad, then the two kick chains over the sinks with the switch beside
+    them."""
+    x0, right = quad[0, 0].frame.left, quad[3, 1].frame.right
+    stage, sinks = _size(layout, names[STAGE]), _size(layout, names[SINK])
     y_stage = quad[0, 1].frame.top + RING_GAP
-    if KICK not in names:
-        return _bare_rows(cell, layout, names, quad, stage, sink, y_stage)
-    kick, switch = _size(layout, names[KICK]), _size(layout, names[SWITCH])
-    y_kick = y_stage + stage[1] + RING_GAP
-    x_sink = x0 + kick[0] - sink[0]
-    x_switch = x_sink - RING_GAP - switch[0]
-    if x_switch < x0 + stage[0] + RING_GAP or y_kick - RING_GAP - max(sink[1], switch[1]) < y_stage:
-        raise draw.DrawError(f"{SINK} and {SWITCH} do not fit beside {STAGE} under {KICK}")
-    placed = {
-        STAGE: _place(cell, layout, names[STAGE], x0, y_stage, mirror=True),
-        KICK: _place(cell, layout, names[KICK], x0, y_kick),
-        SINK: _place(cell, layout, names[SINK], x_sink, y_kick - RING_GAP - sink[1]),
-        SWITCH: _place(cell, layout, names[SWITCH], x_switch, y_kick - RING_GAP - switch[1]),
-    }
-    for lower, upper in ((quad[0, 1], placed[STAGE]), (placed[STAGE], placed[KICK]), (placed[SINK], placed[KICK]),
-                         (placed[SWITCH], placed[KICK]), (placed[SWITCH], placed[SINK])):
-        _link(cell, lower, upper)
-    return placed
-
-
-def _bare_rows(cell, layout, names, quad, stage, sink, y_stage):
-    """Without start-up devices: the second stage on the quad and the sink over the quad's last column."""
-    x0 = quad[0, 0].frame.left
-    corner = quad[3, 1].frame
-    x_sink = corner.right - sink[0]
-    if x_sink < x0 + stage[0] + RING_GAP:
-        raise draw.DrawError(f"{SINK} does not fit beside {STAGE}")
-    placed = {
-        STAGE: _place(cell, layout, names[STAGE], x0, y_stage, mirror=True),
-        SINK: _place(cell, layout, names[SINK], x_sink, y_stage),
-    }
+    x_sinks = right - sinks[0]
+    if x_sinks < x0 + stage[0] + RING_GAP:
+        raise draw.DrawError(f"{SINK} and {SINK_COPY} do not fit beside {STAGE}")
+    placed = {STAGE: _place(cell, layout, names[STAGE], x0, y_stage, mirror=True)}
     _link(cell, quad[0, 1], placed[STAGE])
-    _link(cell, quad[3, 1], placed[SINK])
+    if KICK not in names:
+        placed[SINK] = _place(cell, layout, names[SINK], x_sinks, y_stage)
+        _link(cell, quad[3, 1], placed[SINK])
+        return placed
+
+    # the kick chains end over the sinks' right strip, so the first one's drain meets the master sink's straight up
+    kick, copy, switch = (_size(layout, names[name]) for name in (KICK, KICK_COPY, SWITCH))
+    y_kick = y_stage + stage[1] + RING_GAP
+    x_kick = right - kick[0]
+    x_switch = min(x_kick, right - copy[0]) - RING_GAP - switch[0]
+    if x_switch < x0:
+        raise draw.DrawError(f"{SWITCH} does not fit beside {KICK} and {KICK_COPY}")
+    placed.update({
+        SINK: _place(cell, layout, names[SINK], x_sinks, y_kick - RING_GAP - sinks[1]),
+        KICK: _place(cell, layout, names[KICK], x_kick, y_kick),
+        KICK_COPY: _place(cell, layout, names[KICK_COPY], right - copy[0], y_kick + kick[1] + RING_GAP),
+        SWITCH: _place(cell, layout, names[SWITCH], x_switch, y_kick),
+    })
+    # the switch's ring is tied to the lower chain's alone, because a link level with the upper chain's source bridge
+    # would come within li.3 of it
+    for lower, upper in ((placed[STAGE], placed[KICK]), (placed[SINK], placed[KICK]), (placed[KICK], placed[KICK_COPY]),
+                         (placed[STAGE], placed[SWITCH]), (placed[SWITCH], placed[KICK])):
+        _link(cell, lower, upper)
     return placed
 
 
 def build(layout, design):
     found = chains(design)
     diode, output = _load(found)
-    stage, sink = found[STAGE], found[SINK]
+    stage = found[STAGE]
+    sink, copy = _sinks(found)
     vss = diode.body
     for chain in found.values():
         if chain.body != vss or chain.source != vss:
@@ -309,7 +332,7 @@ def build(layout, design):
     if layout.cell(CELL) is not None:
         raise draw.DrawError(f"{CELL} is already in the layout")
     unit = diode.entry(1)[0]
-    names = {name: found[name].entry()[0] for name in (STAGE, SINK, SWITCH, KICK) if name in found}
+    names = {name: entry[0] for name, entry in _entries(found).items()}
     for name in (unit, *names.values()):
         draw.mos(layout, name)
     cell = layout.create_cell(CELL)
@@ -318,7 +341,7 @@ def build(layout, design):
 
     quad = _quad(cell, layout, unit)
     rows = _rows(cell, layout, names, quad)
-    second, master = rows[STAGE], rows[SINK]
+    second, sinks = rows[STAGE], rows[SINK]
 
     # one hvi over every cell, so that the gaps between their own hvi leave no slots
     extent = db.Box()
@@ -387,11 +410,10 @@ def build(layout, design):
     draw.via(cell, x, y, "met1", "met2")
     draw.pin(cell, pins, stage.drain, x, y)
 
-    # ground: the stage and sink sources reach the bus on met3
+    # ground: the stage's source and the sinks' shared middle strip reach the bus on met3
     net(vss)
     _bridge(cell, second, second.strips[-1])
-    _bridge(cell, master, master.strips[0])
-    x_sink, y_sink = master.strips[0].center().x, master.strips[0].center().y
+    x_sink, y_sink = sinks.strips[1].center().x, sinks.strips[1].center().y
     x_source = second.strips[-1].center().x
     draw.via(cell, x_source, min(y_sink, second.strips[-1].top - STRIP_END), "met1", "met3")
     draw.via(cell, x_sink, y_sink, "met1", "met3")
@@ -401,13 +423,15 @@ def build(layout, design):
     _path(cell, "met3", [(x_ground, y_bus), (max(x_source, mno1.strips[0].center().x), y_bus)])
     draw.pin(cell, pins, vss, x_ground, y_bus)
 
-    # sink: drain pin straight below its drain end, gate pin from the joined bars
-    net(sink.drain)
-    x, y = master.strips[-1].center().x, master.strips[-1].top - STRIP_END
-    draw.via(cell, x, y, "met1", "met2")
-    draw.pin(cell, pins, sink.drain, x, y)
+    # sinks: each drain pin straight below its outer strip, the copy's on the left, and the gate pin from the
+    # joined bars
+    for chain, strip in ((sink, sinks.strips[-1]), (copy, sinks.strips[0])):
+        net(chain.drain)
+        x, y = strip.center().x, strip.top - STRIP_END
+        draw.via(cell, x, y, "met1", "met2")
+        draw.pin(cell, pins, chain.drain, x, y)
     net(sink.gate)
-    gate = _join(cell, master.bottom)
+    gate = _join(cell, sinks.bottom)
     draw.via(cell, gate.x, gate.y, "met1", "met2")
     draw.pin(cell, pins, sink.gate, gate.x, gate.y)
 
@@ -418,35 +442,54 @@ def build(layout, design):
 
 
 def _startup(cell, pins, net, found, rows):
-    """The kick chain above the sink and the switch beside it, wired to the sink's drain and pin."""
-    sink, switch, kick = (found[name] for name in (SINK, SWITCH, KICK))
-    master, startup, off = (rows[name] for name in (SINK, KICK, SWITCH))
-    if sink.drain != kick.drain or switch.drain != kick.gate:
-        raise draw.DrawError(f"{KICK} must run from {SWITCH}'s drain to {SINK}'s drain")
+    """The kick chains over the sinks, each drain on its sink's drain, and the switch beside them driving both
+    chains' gates."""
+    sink, copy, switch, kick, kick_copy = (found[name] for name in (SINK, SINK_COPY, SWITCH, KICK, KICK_COPY))
+    sinks, lower, upper, off = (rows[name] for name in (SINK, KICK, KICK_COPY, SWITCH))
+    if sink.drain != kick.drain or copy.drain != kick_copy.drain:
+        raise draw.DrawError(f"{KICK} and {KICK_COPY} must end on the drains of {SINK} and {SINK_COPY}")
+    if kick.gate != kick_copy.gate or switch.drain != kick.gate:
+        raise draw.DrawError(f"{KICK} and {KICK_COPY} must take their gates from {SWITCH}'s drain")
 
-    # chain: source end on its ring, gates on one bar
-    _bridge(cell, startup, startup.strips[0])
+    # chains: source ends on their rings, gates on one bar each
+    for chain in (lower, upper):
+        _bridge(cell, chain, chain.strips[0])
     net(kick.gate)
-    _join(cell, startup.bottom)
+    for chain in (lower, upper):
+        _join(cell, chain.bottom)
 
-    # drain end straight above the sink's drain
+    # lower chain's drain straight above the master sink's
     net(sink.drain)
-    x, y = master.strips[-1].center().x, master.strips[-1].top - STRIP_END
-    top = _along(startup.strips[-1], 1 / 2)
+    x, y = sinks.strips[-1].center().x, sinks.strips[-1].top - STRIP_END
+    top = _along(lower.strips[-1], 1 / 2)
     if top[0] != x:
         raise draw.DrawError(f"{SINK} and {KICK} end on different strips")
     draw.via(cell, *top, "met1", "met2")
     draw.wire(cell, "met2", x, y, *top)
 
-    # switch: drain up to the chain's gates, gate pin jogged clear of the drain's
+    # upper chain's drain jogs left over its own gates and comes down to the copy's drain
+    net(copy.drain)
+    x_end, y_end = _along(upper.strips[-1], 1 / 2)
+    x, y = sinks.strips[0].center().x, sinks.strips[0].top - STRIP_END
+    draw.via(cell, x_end, y_end, "met1", "met2")
+    _path(cell, "met2", [(x_end, y_end), (x, y_end), (x, y)])
+
+    # switch: drain across to both chains' gates, gate pin jogged clear of the drain's
     _bridge(cell, off, off.strips[0])
     net(switch.drain)
-    x, y = _along(off.strips[-1], 1 / 2)
-    kick_bar = _on_bar(startup.bottom, x)
-    draw.via(cell, x, y, "met1", "met2")
-    draw.via(cell, *kick_bar, "met1", "met2")
-    draw.wire(cell, "met2", x, y, *kick_bar)
-    draw.pin(cell, pins, switch.drain, x, y)
+    strip = off.strips[-1]
+    bars = [_on_bar(chain.bottom, _snap(max(lower.bottom[0].left, upper.bottom[0].left) + STRIP_END))
+            for chain in (lower, upper)]
+    x_drain = strip.center().x
+    y_drain = min(max(bars[-1][1], strip.bottom + STRIP_END), strip.top - STRIP_END)
+    x_bar = bars[0][0]
+    heights = [y for _, y in bars] + [y_drain]
+    draw.via(cell, x_drain, y_drain, "met1", "met2")
+    for bar in bars:
+        draw.via(cell, *bar, "met1", "met2")
+    draw.wire(cell, "met2", x_drain, y_drain, x_bar, y_drain)
+    draw.wire(cell, "met2", x_bar, min(heights), x_bar, max(heights))
+    draw.pin(cell, pins, switch.drain, x_drain, y_drain)
     net(switch.gate)
     gate = _join(cell, off.bottom)
     x_reference = off.frame.left - draw.PIN_PITCH

@@ -1,5 +1,11 @@
-"""og_core_res: R1 and R2 of the bandgap interleaved in one row of res_high_po segments, and the compensation's RZ
-in its own ring along the far side of the row."""
+"""og_core_res: R1 and R2 of the bandgap interleaved in one row of res_high_po segments, then the compensation's RZ and
+the cascode bias's RB each in its own ring above the row.
+
+Every cell is turned so that its segments run along the pin edge, with the ends that the generator draws at the
+bottom on the block's left. The chains' ends leave on met3 to lanes beside the row and come down to the pin edge on
+met2."""
+
+import dataclasses
 
 import klayout.db as db
 
@@ -8,25 +14,30 @@ from ourgauge.layout import draw
 
 CELL = "og_core_res"
 ZERO = "compensation"
+BIAS = "vcbias"
+# the chains above the row, nearest first
+STACKED = ((ZERO, "RZ"), (BIAS, "RB"))
 # R2 spans the row from its first active segment to its last, R1 sits inside it
 OUTER, INNER = "r2", "r1"
-BOTTOM, TOP = 0, 1
+LEFT, RIGHT = 0, 1
+TURN = db.Trans.M45
 
-# clearance of the device cell from the pin band, and width of the band left and right of it for the side runs
+# clearance of the row's cell from the pin band
 BAND = 1500
 CLEARANCE = 300
-SIDE = 1500
 # the vias and met3 of R1's links add to R1 alone and lower R2/R1, so its stacks fill the pad's width and its met3
 # is as wide as they are tall (about 13 ohm in the default design's 54 kohm by a hand estimate, 0.02 %)
 STACK = 1000
 HOP = 400
-RUN = 1000
-# RZ's psdm keeps more than psdm.1 (0.38 um) from the row's, and li bridges join the two rings across the gap.
-# RZ's ends come down in lanes outside the row's side runs, one pin pitch apart.
-ZERO_GAP = 500
+# each psdm keeps more than psdm.1 (0.38 um) from the next ring's, and li bridges join the rings across the gap
+RING_GAP = 500
 BRIDGE = 500
 LANE = draw.PIN_PITCH
-# a terminal via sits this far in from the end of RZ's contact pad, so its met1 ends flush with the pad
+# the first lane keeps its via's met3 a met3 space from the row's stacks
+LANE_CLEARANCE = draw.MIN_PAD["met3"] // 2 + draw.SPACE["met3"]
+# a lane passes a via stack of another chain end no nearer than this
+LANE_KEEP = draw.PIN_WIDTH // 2 + draw.SPACE["met2"] + draw.MIN_PAD["met2"] // 2
+# a terminal via sits this far in from the end of a 0.35 um segment's contact pad, so its met1 ends flush with the pad
 PAD_END = (draw.CUTS["met1"][1] + 2 * draw.CUTS["met1"][3] + 4 * draw.GRID) // 2
 
 
@@ -57,7 +68,7 @@ def _segment(design):
 
 
 def row(design):
-    """The part of each segment left to right, None for the dummy at either end.
+    """The part of each segment from the bottom of the row up, None for the dummy at either end.
 
     R1 segments are spread over the row at mirrored positions, so an odd count leaves one of them half a pitch off
     the row's centre."""
@@ -88,18 +99,21 @@ def centroid_offset(design):
 
 
 def devices(design):
+    """The row's cell, then RZ's and RB's."""
     kind, w, l = _segment(design)
-    zero = chain(design, ZERO)
-    zero_kind, zero_w, zero_l = _generator(zero, "RZ")
-    return [draw.device(kind, w=w, l=l, nx=len(row(design)), guard=1),
-            draw.device(zero_kind, w=zero_w, l=zero_l, nx=len(zero), guard=1)]
+    entries = [draw.device(kind, w=w, l=l, nx=len(row(design)), guard=1)]
+    for part, what in STACKED:
+        found = chain(design, part)
+        kind, w, l = _generator(found, what)
+        entries.append(draw.device(kind, w=w, l=l, nx=len(found), guard=1))
+    return entries
 
 
 def _links(positions, first_end):
-    """(left, right, end) of each link of a serpentine chain, and its two free ends as (position, end)."""
-    links = [(left, right, first_end ^ (k % 2)) for k, (left, right) in enumerate(zip(positions, positions[1:]))]
+    """(lower, upper, end) of each link of a serpentine chain, and its two free ends as (position, end)."""
+    links = [(lower, upper, first_end ^ (k % 2)) for k, (lower, upper) in enumerate(zip(positions, positions[1:]))]
     if not links:
-        return links, (positions[0], BOTTOM), (positions[0], TOP)
+        return links, (positions[0], LEFT), (positions[0], RIGHT)
     return links, (positions[0], 1 - links[0][2]), (positions[-1], 1 - links[-1][2])
 
 
@@ -107,148 +121,172 @@ def _grid(value):
     return value // 5 * 5
 
 
-def _zero_ends(found):
-    """RZ's links, and its two ends as {BOTTOM: [(net, position)], TOP: [...]}, innermost first on each side.
+@dataclasses.dataclass
+class End:
+    """A chain end to be pinned: its net, the side it leaves by and the via stack it leaves from."""
 
-    RZ's first segment lies nearest the row and the chain starts at its bottom end, the block's left side."""
-    links, start, finish = _links(list(range(len(found))), TOP)
-    lanes = {BOTTOM: [], TOP: []}
-    for net, (position, end) in ((found[0]["pins"]["P"], start), (found[-1]["pins"]["M"], finish)):
-        lanes[end].append((net, position))
-    for side in lanes.values():
-        side.sort(key=lambda lane: lane[1])
-    return links, lanes
+    net: str
+    side: int
+    x: int
+    y: int
+    height: int
 
 
-def _lane_band(count):
-    """Width of count lanes at the block's edge, up to a met3 space from the row's side run."""
-    return count and (count - 1) * LANE + draw.MIN_PAD["met3"] + draw.SPACE["met3"]
+@dataclasses.dataclass
+class Placed:
+    """A resistor cell turned and placed in the block: its pads by segment as (left, right), and its ring."""
+
+    pads: list
+    outer: db.Box
+    inner: db.Box
 
 
-def build(layout, design):
-    (name, _, _), (zero_name, _, _) = devices(design)
-    resistor = draw.resistor(layout, name)
+def _place(cell, resistor, y):
+    """The turned cell centred on x = 0 with its lower edge at y."""
+    extent = TURN * resistor.cell.bbox()
+    trans = db.Trans(TURN, _grid(-extent.width() // 2) - extent.left, y - extent.bottom)
+    cell.insert(db.CellInstArray(resistor.cell.cell_index(), trans))
+    pads = [tuple(trans * pad for pad in pair) for pair in resistor.pads]
+    return trans, Placed(pads, *(trans * box for box in resistor.ring))
+
+
+def _row(cell, design, placed):
+    """R1 and R2 linked along the row, the dummies tied down; their ends as End."""
     parts = row(design)
-    if len(resistor.pads) != len(parts):
-        raise draw.DrawError(f"{name} has {len(resistor.pads)} segments, the row needs {len(parts)}")
-    zero = draw.resistor(layout, zero_name)
-    zero_chain = chain(design, ZERO)
-    if len(zero.pads) != len(zero_chain):
-        raise draw.DrawError(f"{zero_name} has {len(zero.pads)} segments, RZ needs {len(zero_chain)}")
-    zero_links, lanes = _zero_ends(zero_chain)
+    pads = placed.pads
+    y = [_grid(pair[LEFT].center().y) for pair in pads]
 
-    cell = layout.create_cell(CELL)
-    frame = resistor.cell.bbox()
-    left_lanes, right_lanes = (_lane_band(len(lanes[side])) for side in (BOTTOM, TOP))
-    x0 = left_lanes + SIDE - frame.left
-    y0 = BAND + CLEARANCE - frame.bottom
-    cell.insert(db.CellInstArray(resistor.cell.cell_index(), db.Trans(db.Vector(x0, y0))))
-    pads = [tuple(pad.moved(x0, y0) for pad in pair) for pair in resistor.pads]
-    outer_ring, inner_ring = (box.moved(x0, y0) for box in resistor.ring)
-    x = [_grid(pair[0].center().x) for pair in pads]
-
-    # tracks: R1 stacks and hops on met3 at the outer edge of each pad, R2 hops on met2 at its inner edge
-    low, high = pads[0]
-    outer_track = (low.bottom + STACK // 2, high.top - STACK // 2)
-    inner_track = (low.top - HOP // 2, high.bottom + HOP // 2)
-    if low.height() < STACK + HOP + draw.SPACE["met2"]:
-        raise draw.DrawError(f"{name}: contact pads too short for two wire tracks")
-    pad_width = low.width()
-
-    pins = []
-    left_run = left_lanes + RUN // 2
-    right_run = frame.right + x0 + SIDE - RUN // 2
-    run_bottom = BAND + RUN // 2
-    edge = frame.right + x0 + SIDE + right_lanes
+    # tracks: R1 stacks and hops on met3 at the outer end of each pad, R2 hops on met2 at its inner end
+    left, right = pads[0]
+    outer_track = (left.left + STACK // 2, right.right - STACK // 2)
+    inner_track = (left.right - HOP // 2, right.left + HOP // 2)
+    if left.width() < STACK + HOP + draw.SPACE["met2"]:
+        raise draw.DrawError("the row's contact pads are too short for two wire tracks")
+    pad_width = left.height()
 
     def stack(position, end, top):
         if top == "met3":
-            draw.via(cell, x[position], outer_track[end], "met1", top, pad_width, STACK)
+            draw.via(cell, outer_track[end], y[position], "met1", top, STACK, pad_width)
         else:
-            draw.via(cell, x[position], inner_track[end], "met1", top, pad_width, HOP)
+            draw.via(cell, inner_track[end], y[position], "met1", top, HOP, pad_width)
 
-    def terminal(net, position, end, part):
-        top = "met3" if part == INNER or end == TOP else "met2"
-        draw.via(cell, x[position], outer_track[end], "met1", top, pad_width, STACK)
-        if end == BOTTOM:
-            draw.pin(cell, pins, net, x[position], outer_track[end])
-            return
-        # a terminal at the top of the row runs round the end of the ring on met3 to the pin edge
-        run = right_run if part == INNER else left_run
-        draw.wire(cell, "met3", x[position], outer_track[end], run, outer_track[end], STACK)
-        draw.wire(cell, "met3", run, outer_track[end], run, run_bottom, RUN)
-        draw.via(cell, run, run_bottom, "met2", "met3", RUN, RUN)
-        draw.pin(cell, pins, net, run, run_bottom)
-
+    ends = []
     for part in (INNER, OUTER):
         found = chain(design, part)
         positions = [index for index, role in enumerate(parts) if role == part]
-        # an odd chain has one end at the top, R1's last segment and R2's first, so they leave on opposite sides
-        first_end = TOP if part == INNER or len(positions) % 2 == 0 else BOTTOM
+        # an odd chain has one end on the right, R1's last segment and R2's first, so they leave on opposite sides
+        first_end = RIGHT if part == INNER or len(positions) % 2 == 0 else LEFT
         links, start, finish = _links(positions, first_end)
-        for left, right, end in links:
-            if right == left + 1:
-                draw.box(cell, "met1", pads[left][end].right, pads[left][end].bottom,
-                         pads[right][end].left, pads[left][end].top)
+        for lower, upper, end in links:
+            if upper == lower + 1:
+                draw.box(cell, "met1", pads[lower][end].left, pads[lower][end].top,
+                         pads[lower][end].right, pads[upper][end].bottom)
             elif part == OUTER:
-                stack(left, end, "met2")
-                stack(right, end, "met2")
-                draw.wire(cell, "met2", x[left], inner_track[end], x[right], inner_track[end], HOP)
+                stack(lower, end, "met2")
+                stack(upper, end, "met2")
+                draw.wire(cell, "met2", inner_track[end], y[lower], inner_track[end], y[upper], HOP)
             else:
-                stack(left, end, "met3")
-                stack(right, end, "met3")
-                draw.wire(cell, "met3", x[left], outer_track[end], x[right], outer_track[end], STACK)
-        terminal(found[0]["pins"]["P"], *start, part)
-        terminal(found[-1]["pins"]["M"], *finish, part)
+                stack(lower, end, "met3")
+                stack(upper, end, "met3")
+                draw.wire(cell, "met3", outer_track[end], y[lower], outer_track[end], y[upper], STACK)
+        for net, (position, end) in ((found[0]["pins"]["P"], start), (found[-1]["pins"]["M"], finish)):
+            stack(position, end, "met3")
+            ends.append(End(net, end, outer_track[end], y[position], STACK))
 
-    # dummies tied to the ring by li at both ends, the ring to VSS below each dummy
-    ring_line = _grid((outer_ring.bottom + inner_ring.bottom) // 2)
-    for position in (0, len(parts) - 1):
-        for pad in pads[position]:
-            if position == 0:
-                draw.box(cell, "li", outer_ring.left, pad.bottom, pad.left + draw.WIDTH["li"], pad.top)
-            else:
-                draw.box(cell, "li", pad.right - draw.WIDTH["li"], pad.bottom, outer_ring.right, pad.top)
-        draw.via(cell, x[position], ring_line, "li", "met2")
-        draw.pin(cell, pins, "VSS", x[position], ring_line)
+    # dummies tied to the ring by li at both ends
+    for pad in pads[0]:
+        draw.box(cell, "li", pad.left, placed.outer.bottom, pad.right, pad.bottom + draw.WIDTH["li"])
+    for pad in pads[-1]:
+        draw.box(cell, "li", pad.left, pad.top - draw.WIDTH["li"], pad.right, placed.outer.top)
+    return ends
 
-    # rz above the row, turned so that its segments run along it
-    code = db.Trans.M45
-    extent = db.Trans(code, 0, 0) * zero.cell.bbox()
-    if extent.width() > frame.width():
-        raise draw.DrawError(f"{zero_name} is {extent.width()} nm long, longer than the row's {frame.width()} nm")
-    corner = _grid(x0 + frame.center().x - extent.width() // 2)
-    trans = db.Trans(code, corner - extent.left, y0 + frame.top + ZERO_GAP - extent.bottom)
-    cell.insert(db.CellInstArray(zero.cell.cell_index(), trans))
-    zero_pads = [tuple(trans * pad for pad in pair) for pair in zero.pads]
-    for left, right, end in zero_links:
-        joint = db.Box(zero.pads[left][end].right, zero.pads[left][end].bottom,
-                       zero.pads[right][end].left, zero.pads[left][end].top)
-        draw.shapes(cell, "met1").insert(trans * joint)
 
-    # rz's ends on met3 out to their lanes and down to the pin edge
-    half = draw.MIN_PAD["met3"] // 2
-    lane_bottom = BAND + half
-    for side, ends in lanes.items():
-        for k, (net, position) in enumerate(ends):
-            pad = zero_pads[position][side]
-            y = pad.center().y
-            outward = (len(ends) - 1 - k) * LANE
-            if side == BOTTOM:
-                via_x, lane = pad.left + PAD_END, half + outward
-            else:
-                via_x, lane = pad.right - PAD_END, edge - half - outward
-            draw.via(cell, via_x, y, "met1", "met3")
-            draw.wire(cell, "met3", via_x, y, lane, y)
-            draw.wire(cell, "met3", lane, y, lane, lane_bottom)
-            draw.via(cell, lane, lane_bottom, "met2", "met3")
-            draw.pin(cell, pins, net, lane, lane_bottom)
+def _stacked(cell, found, placed, first_end):
+    """A chain above the row linked along its cell on met1; its ends as End."""
+    links, start, finish = _links(list(range(len(found))), first_end)
+    for lower, upper, end in links:
+        below, above = placed.pads[lower][end], placed.pads[upper][end]
+        draw.box(cell, "met1", below.left, below.top, below.right, above.bottom)
+    ends = []
+    for net, (position, side) in ((found[0]["pins"]["P"], start), (found[-1]["pins"]["M"], finish)):
+        pad = placed.pads[position][side]
+        x = pad.left + PAD_END if side == LEFT else pad.right - PAD_END
+        draw.via(cell, x, pad.center().y, "met1", "met3")
+        ends.append(End(net, side, x, pad.center().y, draw.WIDTH["met3"]))
+    return ends
 
-    # rz's ring joined to the row's by li near each end
-    zero_outer, zero_inner = (trans * box for box in zero.ring)
-    row_line = _grid((outer_ring.top + inner_ring.top) // 2)
-    zero_line = _grid((zero_outer.bottom + zero_inner.bottom) // 2)
-    for middle in (zero_outer.left + BRIDGE, zero_outer.right - BRIDGE):
-        draw.box(cell, "li", middle - BRIDGE // 2, row_line, middle + BRIDGE // 2, zero_line)
 
+def _bridge(cell, lower, upper):
+    """li across the gap between the rings of two stacked cells, a quarter of their common length in from each end."""
+    left, right = max(lower.outer.left, upper.outer.left), min(lower.outer.right, upper.outer.right)
+    bottom = _grid((lower.outer.top + lower.inner.top) // 2)
+    top = _grid((upper.outer.bottom + upper.inner.bottom) // 2)
+    for middle in (left + (right - left) // 4, right - (right - left) // 4):
+        middle = _grid(middle)
+        draw.box(cell, "li", middle - BRIDGE // 2, bottom, middle + BRIDGE // 2, top)
+
+
+def _lanes(cell, pins, ends, row_pads):
+    """Each end's met3 out to a lane of its own beside the row and the lane down to the pin edge on met2.
+
+    The lanes are filled from the row outwards in order of height, each passing clear of the other ends' stacks."""
+    first = (row_pads[LEFT].left - LANE_CLEARANCE, row_pads[RIGHT].right + LANE_CLEARANCE)
+    for side, outward in ((LEFT, -1), (RIGHT, 1)):
+        taken = []
+        for end in sorted((end for end in ends if end.side == side), key=lambda end: end.y):
+            others = [other for other in ends if other is not end and other.y < end.y + LANE_KEEP]
+            k = 0
+            while True:
+                lane = first[side] + outward * k * LANE
+                if k not in taken and all(abs(lane - other.x) >= LANE_KEEP for other in others):
+                    break
+                k += 1
+            taken.append(k)
+            half = draw.MIN_PAD["met3"] // 2
+            draw.box(cell, "met3", min(end.x, lane) - half, end.y - end.height // 2,
+                     max(end.x, lane) + half, end.y + end.height // 2)
+            draw.via(cell, lane, end.y, "met2", "met3")
+            draw.pin(cell, pins, end.net, lane, end.y)
+
+
+def build(layout, design):
+    entries = devices(design)
+    resistor = draw.resistor(layout, entries[0][0])
+    parts = row(design)
+    if len(resistor.pads) != len(parts):
+        raise draw.DrawError(f"{entries[0][0]} has {len(resistor.pads)} segments, the row needs {len(parts)}")
+    stacked = []
+    for (name, _, _), (part, what) in zip(entries[1:], STACKED):
+        found = chain(design, part)
+        drawn = draw.resistor(layout, name)
+        if len(drawn.pads) != len(found):
+            raise draw.DrawError(f"{name} has {len(drawn.pads)} segments, {what} needs {len(found)}")
+        stacked.append((found, drawn))
+    if layout.cell(CELL) is not None:
+        raise draw.DrawError(f"{CELL} is already in the layout")
+
+    cell = layout.create_cell(CELL)
+    pins = []
+    trans, placed = _place(cell, resistor, BAND + CLEARANCE)
+    ends = _row(cell, design, placed)
+
+    # the ring to VSS below the middle of the row
+    ring_line = _grid((placed.outer.bottom + placed.inner.bottom) // 2)
+    x = _grid(placed.outer.center().x)
+    draw.via(cell, x, ring_line, "li", "met2")
+    draw.pin(cell, pins, "VSS", x, ring_line)
+
+    # rz then rb above the row; an even chain has both ends on one side, the side with fewer ends so far
+    below = placed
+    y = (trans * resistor.cell.bbox()).top + RING_GAP
+    for found, drawn in stacked:
+        trans, above = _place(cell, drawn, y)
+        count = [sum(end.side == side for end in ends) for side in (LEFT, RIGHT)]
+        start = LEFT if len(found) % 2 or count[LEFT] <= count[RIGHT] else RIGHT
+        ends += _stacked(cell, found, above, 1 - start)
+        _bridge(cell, below, above)
+        below = above
+        y = (trans * drawn.cell.bbox()).top + RING_GAP
+
+    _lanes(cell, pins, ends, placed.pads[0])
     return draw.Block(cell, sorted(pins, key=lambda pin: pin[1])).check()

@@ -1,6 +1,9 @@
-"""og_core_src: the PMOS current sources of og_core with their cascodes, the master and the IBIAS leg as one
-common-centroid group, and beside them the tail, the stage-2 load and the start-up pull-up when og_core has one."""
+"""og_core_src: the PMOS current sources of og_core as two columns of series chains, common-centroid across both, with
+the chains of the odd part centred across the two columns in their middle rows. Two side cells stand at each end of
+those rows: the master, the IBIAS leg, the tail and the stage-2 load on the right, the start-up pull-up on the left
+when og_core has one. The cascodes with the cascode bias replica stand in two stacks right of the columns."""
 
+import collections
 import dataclasses
 
 import klayout.db as db
@@ -10,22 +13,38 @@ from ourgauge.layout import draw
 
 CELL = "og_core_src"
 GROUP = ("m1", "m2", "m3")
+DUMMY = "dummy"
 STARTUP = "startup"
-LOADS = ("stage2", STARTUP)
+REPLICA = "vcbias"
+# parts of which only the pfets are drawn here
+LOADS = ("stage2", STARTUP, REPLICA)
 OWN = GROUP + ("cascode", "master", "ibias", "tail")
 SUPPLY = "VDD"
+
+# the cascodes stand in two stacks whose lowest gate bars meet on one line
+NEAR = ("m1", "m3")
+FAR = ("m2", "replica", "ibias")
 
 # only the pin stubs may enter the band above the pin edge
 BAND = 1500
 PIN_Y = BAND + 200
-
-# between the centre lines of separate guard rings, whose wells and high-voltage implant are then filled across
-GAP = 1200
-FILL = 1500
-
-# where the start-up chain's met1 jumps from one cell to the next, outside the ring's centre line
-HOP = 300
 BUS = 400
+
+# met2 pitch of the drain buses, and of the pin stubs brought down over the columns
+TRACK = 800
+STUB = 1500
+
+# met3 runs keep this far apart in height where their ends, pads included, come within REACH of each other
+CLEAR = 800
+REACH = 400
+
+# least distance between the two columns' rings
+SPLIT = 1000
+# a stack of pull-up cells stops this far below the ring above it, whose contacts are on another pitch
+RING = 600
+
+# the guard rings' wells and high-voltage implant are filled across gaps up to twice this
+FILL = 1500
 
 
 @dataclasses.dataclass
@@ -41,16 +60,6 @@ class Placed:
 
     def strip(self, index):
         return self.trans * self.mos.strips[index]
-
-    def ends(self):
-        """(lower, upper) strip of a cell turned on its side."""
-        strips = sorted((self.trans * strip for strip in self.mos.strips), key=lambda b: b.bottom)
-        return strips[0], strips[-1]
-
-    def bars(self):
-        """(left, right) gate bar of a single finger turned on its side."""
-        bars = sorted((self.trans * bar for bar in self.mos.top + self.mos.bottom), key=lambda b: b.left)
-        return bars[0], bars[-1]
 
     def top(self):
         return [self.trans * bar for bar in self.mos.top]
@@ -75,6 +84,7 @@ class Members:
     master: dict
     bias: dict
     bias_cascode: dict
+    replica: dict
     tails: list
     load: dict
     pullup: list
@@ -123,6 +133,9 @@ def members(design):
     sizes = {(device["w"], device["l"]) for part in GROUP for device in by_part[part]}
     if len(series) != 1 or len(sizes) != 1:
         raise draw.DrawError("the source chains of M1 to M3 differ in length or device size")
+    for part, chains in sources.items():
+        if len({chain[-1]["pins"]["D"] for chain in chains}) != 1:
+            raise draw.DrawError(f"{part}: its chains end on more than one drain")
 
     cascodes = {}
     for part in GROUP:
@@ -132,6 +145,7 @@ def members(design):
     ibias = by_part.get("ibias", [])
     bias = _one([d for d in ibias if d["pins"]["S"] == SUPPLY], "IBIAS legs")
     bias_cascode = _one([d for d in ibias if d["pins"]["S"] == bias["pins"]["D"]], "IBIAS cascodes")
+    replica = _one(by_part.get(REPLICA, []), "cascode bias replicas")
     master = _one(by_part.get("master", []), "masters")
     tails = by_part.get("tail", [])
     if len(tails) != 2:
@@ -143,11 +157,19 @@ def members(design):
     if any(device["part"] == STARTUP for device in table):
         pullup = _one(_chains(by_part.get(STARTUP, []), SUPPLY), "start-up pull-up chains")
 
+    # every cascode gate on the line that the replica, a diode, sets
+    line = {device["pins"]["G"] for device in list(cascodes.values()) + [bias_cascode]}
+    if len(line) != 1 or replica["pins"]["D"] not in line or replica["pins"]["G"] not in line:
+        raise draw.DrawError(f"the cascode gates ({', '.join(sorted(line))}) and the replica's gate and drain "
+                             f"({replica['pins']['G']}, {replica['pins']['D']}) must share one net")
+    if replica["pins"]["S"] in line | {SUPPLY}:
+        raise draw.DrawError(f"{replica['name']}: its source must leave the block on a net of its own")
+
     aux = {(device["w"], device["l"]) for device in [master, bias, load] + tails}
     if len(aux) != 1:
         raise draw.DrawError("the master, IBIAS leg, tail and stage-2 load differ in size")
-    if len({device["l"] for device in list(cascodes.values()) + [bias_cascode]}) != 1:
-        raise draw.DrawError("the cascodes differ in length")
+    if len({device["l"] for device in list(cascodes.values()) + [bias_cascode, replica]}) != 1:
+        raise draw.DrawError("the cascodes and the replica differ in length")
     if pullup and len({(device["w"], device["l"]) for device in pullup}) != 1:
         raise draw.DrawError("the start-up pull-up devices differ in size")
 
@@ -155,25 +177,48 @@ def members(design):
     outside = {net for device in table if device["name"] not in names for net in device["pins"].values()}
     inside = {net for device in own for net in device["pins"].values()}
     leaving = inside & (outside | set(core.PORTS))
-    return Members(sources, cascodes, master, bias, bias_cascode, tails, load, pullup, leaving)
+    return Members(sources, cascodes, master, bias, bias_cascode, replica, tails, load, pullup, leaving)
 
 
-def _mos_entry(device, fingers=1):
-    return draw.device("pfet", w=device["w"], l=device["l"], nf=fingers, guard=1)
+def _mos_entry(device, fingers=1, **contacts):
+    return draw.device("pfet", w=device["w"], l=device["l"], nf=fingers, guard=1, **contacts)
+
+
+def _stacked(found):
+    """The cascode stacks' devices by role."""
+    return dict(found.cascodes, ibias=found.bias_cascode, replica=found.replica)
+
+
+def _entries(found):
+    """Generator calls by role: a whole source chain, the same chain for the centred rows, the side cells and one
+    pull-up device.
+
+    Two rows of ring contacts on different pitches break licon.2, so a cell draws no contacts on a side whose ring
+    lies on that of a cell of another length or place. The centred chains draw none at the top and bottom, the side
+    cells right of them none on the left, top or bottom, and the pull-up cells left of them none on the right or
+    bottom."""
+    chain = found.sources[GROUP[0]][0]
+    entries = {"chain": _mos_entry(chain[0], len(chain)),
+               "centre": _mos_entry(chain[0], len(chain), gtc=0, gbc=0),
+               "aux": _mos_entry(found.master, glc=0, gtc=0, gbc=0)}
+    entries.update({role: _mos_entry(device, glc=0) for role, device in _stacked(found).items()})
+    if found.pullup:
+        entries["unit"] = _mos_entry(found.pullup[0], grc=0, gbc=0)
+    return entries
 
 
 def devices(design):
-    """One generator call per distinct cell: a whole source chain, the single devices and one pull-up device."""
-    found = members(design)
-    chain = found.sources[GROUP[0]][0]
-    entries = [_mos_entry(chain[0], len(chain)), _mos_entry(found.master)]
-    entries += [_mos_entry(device) for device in list(found.cascodes.values()) + [found.bias_cascode]]
-    if found.pullup:
-        entries.append(_mos_entry(found.pullup[0]))
+    """One generator call per distinct cell."""
     unique = {}
-    for entry in entries:
+    for entry in _entries(members(design)).values():
         unique.setdefault(entry[0], entry)
     return list(unique.values())
+
+
+def chain_cells(design):
+    """Names of the cells of the source chains: the columns' and the centred rows'."""
+    entries = _entries(members(design))
+    return entries["chain"][0], entries["centre"][0]
 
 
 # common-centroid order of the source chains
@@ -195,12 +240,32 @@ def centroid_order(counts):
     return half + odd + half[::-1]
 
 
+def arrangement(counts):
+    """Rows of the two columns from the bottom: (part, part) for a chain in each column, (part,) for one chain
+    centred across both, and a dummy row at each end.
+
+    The part with an odd count, or else the smallest, takes the centred rows in the middle, and the others fill
+    mirrored halves with a chain in each column. Every part's centroid is then the middle of the two columns in both
+    axes."""
+    odd = [part for part, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise draw.DrawError(f"no common-centroid arrangement for counts {counts}: more than one is odd")
+    centred = odd[0] if odd else min(counts, key=counts.get)
+    order = centroid_order({part: count // 2 for part, count in counts.items() if part != centred})
+    if len(order) % 2:
+        raise draw.DrawError(f"no common-centroid arrangement for counts {counts}: a row of "
+                             f"{order[len(order) // 2]} would split the centred rows")
+    rows = [(part, part) for part in order]
+    rows[len(rows) // 2:len(rows) // 2] = [(centred,)] * counts[centred]
+    return [(DUMMY, DUMMY)] + rows + [(DUMMY, DUMMY)]
+
+
 # geometry
 
-def _place(cell, mos, rotation, x, y):
-    """mos placed turned by rotation with its frame's lower left corner on (x, y)."""
-    turned = rotation * _frame(mos)
-    trans = db.Trans(db.Vector(x - turned.left, y - turned.bottom)) * rotation
+def _place(cell, mos, x, y):
+    """mos placed upright with its frame's lower left corner on (x, y)."""
+    frame = _frame(mos)
+    trans = db.Trans(db.Vector(x - frame.left, y - frame.bottom))
     cell.insert(db.CellInstArray(mos.cell.cell_index(), trans))
     return Placed(mos, trans)
 
@@ -222,6 +287,18 @@ def _centre(box):
     return box.center().x, box.center().y
 
 
+def _edges(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def _grid(value):
+    return value // draw.GRID * draw.GRID
+
+
+def _other(side):
+    return -1 if side == 0 else 0
+
+
 def _fill(cell):
     """Closes the gaps between the guard rings' wells and high-voltage implant."""
     layout = cell.layout()
@@ -239,59 +316,94 @@ class _Drawing:
 
     def __init__(self, layout, found):
         self.found = found
-        first = found.sources[GROUP[0]][0]
-        self.chain = draw.mos(layout, _mos_entry(first[0], len(first))[0])
-        self.aux = draw.mos(layout, _mos_entry(found.master)[0])
-        self.cascode = {part: draw.mos(layout, _mos_entry(device)[0]) for part, device in found.cascodes.items()}
-        self.cascode["ibias"] = draw.mos(layout, _mos_entry(found.bias_cascode)[0])
-        self.unit = draw.mos(layout, _mos_entry(found.pullup[0])[0]) if found.pullup else None
-        if len(self.aux.strips) != 2 or (self.unit is not None and len(self.unit.strips) != 2):
-            raise draw.DrawError("the pull-up and the master's cells must be single fingers")
+        entries = _entries(found)
+        self.chain = draw.mos(layout, entries["chain"][0])
+        self.centre = draw.mos(layout, entries["centre"][0])
+        self.aux = draw.mos(layout, entries["aux"][0])
+        self.cascode = {role: draw.mos(layout, entries[role][0]) for role in _stacked(found)}
+        self.unit = draw.mos(layout, entries["unit"][0]) if found.pullup else None
+        singles = [self.aux, *self.cascode.values()] + ([self.unit] if self.unit is not None else [])
+        if any(len(mos.strips) != 2 for mos in singles):
+            raise draw.DrawError("the cascodes, the replica, the pull-up and the master's cells must be single fingers")
+        if _frame(self.centre) != _frame(self.chain) or self.centre.strips != self.chain.strips:
+            raise draw.DrawError("the centred chains' cell differs from the columns' in more than its ring contacts")
         if layout.cell(CELL) is not None:
             raise draw.DrawError(f"the layout already holds a cell {CELL}")
         self.top = layout.create_cell(CELL)
         self.pins = []
+        self.taken = []
 
-        # columns from the left: tail, master and stage-2 load, the sources, IBIAS leg and dummies
-        chain, aux = _frame(self.chain), _frame(self.aux)
-        unit = _frame(self.unit) if self.unit is not None else db.Box(0, 0, 0, 0)
+        # rows from the pin band up; the centred rows are contiguous in the middle
+        chain = _frame(self.chain)
         self.chain_w, self.chain_h = chain.width(), chain.height()
-        self.aux_w, self.aux_h = aux.height(), aux.width()
-        self.unit_w, self.unit_h = unit.width(), unit.height()
-        cells = [self.chain, self.aux, *self.cascode.values()] + ([self.unit] if self.unit is not None else [])
-        margin = max(_frame(mos).left - mos.cell.bbox().left for mos in cells)
-        self.outer_left = margin
-        self.inner_left = self.outer_left + self.aux_w
-        self.column_x = self.inner_left + self.aux_w + GAP
-        self.inner_right = self.column_x + self.chain_w + GAP
-        self.outer_right = self.inner_right + self.aux_w
-        self.axis = self.column_x + self.chain_w // 10 * 5
-        self.gate_left = self.column_x - GAP // 2
-        self.gate_right = self.column_x + self.chain_w + GAP // 2
+        margin = max(_frame(mos).left - mos.cell.bbox().left for mos in singles + [self.chain])
+        self.rows = arrangement({part: len(found.sources[part]) for part in GROUP})
+        self.middle = [index for index, roles in enumerate(self.rows) if len(roles) == 1]
+        self.column_y = BAND + margin
 
-        # lower band: the cascodes on the axis between the two halves of the pull-up
-        self.row = [("dummy", self.cascode["ibias"]), ("m3", self.cascode["m3"]), ("m1", self.cascode["m1"]),
-                    ("m2", self.cascode["m2"]), ("ibias", self.cascode["ibias"]), ("dummy", self.cascode["m3"])]
-        widths = [_frame(mos).height() for _, mos in self.row]
-        cascode_h = _frame(self.cascode["m1"]).width()
-        self.row_left = self.axis - sum(widths[:3])
-        self.row_right = self.row_left + sum(widths)
-        count = len(found.pullup)
-        self.stacks = [(count + 1) // 2, count // 2]
-        self.stack_x = [self.row_left - GAP - self.unit_w, self.row_right + GAP]
-        self.band_y = BAND + margin
-        stack_h = self.stacks[0] * self.unit_h
-        self.stack_top = self.band_y + stack_h
-        self.cascode_y = self.band_y + max(0, stack_h - cascode_h)
-        self.band_top = max(self.stack_top, self.cascode_y + cascode_h)
-        self.channel_y = self.band_top + GAP // 2
+        # two side cells abreast fill each end of a centred row, which sets how far apart the columns stand
+        self.aux_w, self.aux_h = _frame(self.aux).width(), _frame(self.aux).height()
+        side_w = max(self.aux_w, _frame(self.unit).width() if self.unit is not None else 0)
+        self.half = 2 * side_w
+        split = 2 * self.half - self.chain_w
+        if split < SPLIT:
+            raise draw.DrawError(f"the side cells are {side_w} nm wide, too narrow to keep the columns "
+                                 f"{SPLIT} nm apart")
+        self.column_x = [margin, margin + self.chain_w + split]
+        self.middle_x = margin + self.half
+        self.right_x = self.middle_x + self.chain_w
+        self.side_x = self.column_x[1] + self.chain_w
 
-        # the source column above the channel, the side columns centred on it
-        self.column_y = self.band_top + GAP
-        self.rows = ["dummy"] + centroid_order({part: len(found.sources[part]) for part in GROUP}) + ["dummy"]
-        middle = self.column_y + len(self.rows) * self.chain_h // 2
-        self.side_y = max(self.column_y, middle - self.aux_h)
-        self.joint = self.side_y + self.aux_h
+        # side cells one to a centred row, so that their lowest gate bar meets the chain's
+        step = self.chain_h - self.aux_h
+        if step < 0 or 170 < step < 600:
+            raise draw.DrawError(f"the side cells are {self.aux_h} nm high, which does not fit the chains' "
+                                 f"{self.chain_h} nm rows")
+        if len(self.middle) < len(found.tails) + 1:
+            raise draw.DrawError(f"the tails and the master need {len(found.tails) + 1} centred rows, and "
+                                 f"{len(self.middle)} are there")
+
+        # pull-up cells in two stacks left of the centred rows
+        self.per_stack = 0
+        if self.unit is not None:
+            height = self.row_y(self.middle[-1] + 1) - self.row_y(self.middle[0]) - RING
+            self.per_stack = height // _frame(self.unit).height()
+            if 2 * self.per_stack < len(found.pullup):
+                raise draw.DrawError(f"the {len(found.pullup)} pull-up devices do not fit in two stacks of "
+                                     f"{self.per_stack} beside the centred rows")
+
+        # cascode stacks from the foot of the columns
+        self.near_w = max(_frame(self.cascode[role]).width() for role in NEAR)
+        heights = [sum(_frame(self.cascode[role]).height() for role in stack) for stack in (NEAR, FAR)]
+        short = abs(heights[0] - heights[1])
+        if 0 < short < 600:
+            raise draw.DrawError(f"the cascode stacks differ in height by {short} nm, too little to keep their rings apart")
+
+        # met2: supply and gate bus at each column's source end, the drain buses at its drain end
+        strips = self.chain.strips
+        self.supply_x = [x + strips[0].center().x for x in self.column_x]
+        self.gate_x = [x + STUB for x in self.supply_x]
+        self.drain_x = [x + strips[-1].center().x for x in self.column_x]
+        self.bus_x = [{part: drain - TRACK * (index + 1) for index, part in enumerate(GROUP)}
+                      for drain in self.drain_x]
+        self.middle_drain_x = self.middle_x + strips[-1].center().x
+        self.middle_bus_x = self.middle_drain_x - TRACK
+        self.lanes = {"left": [self.gate_x[0] + STUB * index for index in (1, 2)],
+                      "right": [min(self.bus_x[1].values()) - STUB * index for index in (1, 2)]}
+
+        # points on each bus: drain buses by (column, part), supply and gate buses by segment
+        self.spans = collections.defaultdict(list)
+        self.supply = collections.defaultdict(list)
+        self.gates = collections.defaultdict(list)
+
+    def row_y(self, row):
+        return self.column_y + row * self.chain_h
+
+    def segment(self, row, column):
+        """The left column's buses stop short of the pull-up beside the centred rows."""
+        return column, column == 0 and row > self.middle[-1]
+
+    # wires
 
     def pin(self, net, x, y):
         draw.wire(self.top, "met2", x, PIN_Y, x, y, BUS)
@@ -302,235 +414,356 @@ class _Drawing:
         draw.wire(self.top, "met1", *strip, *ring)
         draw.via(self.top, *ring, "li", "met1")
 
-    def end_tie(self, placed, upper):
-        """An end strip of a cell on its side, tied to the ring beyond it."""
-        strip = placed.ends()[1] if upper else placed.ends()[0]
-        ring = placed.frame.top if upper else placed.frame.bottom
-        self.tie(_centre(strip), (strip.center().x, ring))
+    def diode(self, placed, strip, bar):
+        draw.box(self.top, "met1", *_edges(_corner(placed, placed.mos.strips[strip], bar)))
 
-    def dummy(self, placed, left):
-        for upper in (False, True):
-            self.end_tie(placed, upper)
-        bar = placed.bars()[0] if left else placed.bars()[1]
-        edge = placed.frame.left if left else placed.frame.right
-        y = placed.frame.center().y
-        self.tie((bar.center().x, y), (edge, y))
+    def join(self, left, right):
+        """met1 between two gate bars at one height, across the ring between them."""
+        low, high = max(left.bottom, right.bottom), min(left.top, right.top)
+        if high - low < 230:
+            raise draw.DrawError(f"gate bars at {left} and {right} do not meet")
+        draw.box(self.top, "met1", left.right - 300, low, right.left + 300, high)
 
-    def diode(self, placed):
-        """The lower strip of a single finger on its side, joined to its left gate bar."""
-        bar = min(placed.mos.top + placed.mos.bottom, key=lambda bar: (placed.trans * bar).left)
-        draw.box(self.top, "met1", *_edges(_corner(placed, placed.mos.strips[0], bar)))
+    def bridge(self, lower, upper):
+        """met1 from the joined top bars of one cell to the bottom bar of the cell above it nearest their common
+        middle."""
+        left, right = lower.top()[0].left, lower.top()[-1].right
+        bars = [bar for bar in upper.bottom() if bar.left >= left and bar.right <= right]
+        if not bars:
+            raise draw.DrawError(f"no gate bar of the cell at {upper.frame} lies over the one below it")
+        middle = (max(left, upper.bottom()[0].left) + min(right, upper.bottom()[-1].right)) // 2
+        bar = min(bars, key=lambda bar: abs(bar.center().x - middle))
+        x = bar.center().x
+        draw.wire(self.top, "met1", x, lower.top()[0].center().y, x, bar.center().y)
+
+    def take(self, y, left, right):
+        self.taken.append((y, min(left, right), max(left, right)))
+
+    def free(self, y, left, right):
+        left, right = min(left, right), max(left, right)
+        return all(abs(y - other) >= CLEAR or right + 2 * REACH <= low or left - 2 * REACH >= high
+                   for other, low, high in self.taken)
+
+    def crossing(self, low, high, prefer, left, right):
+        """A height in [low, high], nearest prefer, for met3 from left to right; it is then taken."""
+        heights = range(_grid(low + draw.GRID - 1), _grid(high) + 1, draw.GRID)
+        for y in sorted(heights, key=lambda y: (abs(y - prefer), y)):
+            if self.free(y, left, right):
+                self.take(y, left, right)
+                return y
+        raise draw.DrawError(f"no met3 from x = {left} to {right} nm between y = {low} and {high} nm")
+
+    def fixed(self, y, left, right):
+        if not self.free(y, left, right):
+            raise draw.DrawError(f"met3 from x = {left} to {right} nm at y = {y} nm meets another")
+        self.take(y, left, right)
+
+    def over(self, net, x, y, lane):
+        """A pin brought on met3 from (x, y) to a stub of its own; the caller has taken the height."""
+        draw.wire(self.top, "met3", lane, y, x, y, BUS)
+        draw.via(self.top, lane, y, "met2", "met3")
+        self.pin(net, lane, y)
+
+    def lane(self, side):
+        if not self.lanes[side]:
+            raise draw.DrawError(f"no stub left on the {side} for another pin")
+        return self.lanes[side].pop(0)
+
+    def stack_lanes(self, x, width):
+        """Two met2 stubs down a cascode stack, clear of its cells' strips."""
+        return _grid(x + width // 3), _grid(x + 2 * width // 3)
+
+    # the cells
 
     def place(self):
-        top = self.top
-        self.chains = [_place(top, self.chain, db.Trans.R0, self.column_x, self.column_y + index * self.chain_h)
-                       for index in range(len(self.rows))]
+        top, found = self.top, self.found
+        self.cells = {}
+        for row, roles in enumerate(self.rows):
+            if len(roles) == 1:
+                self.cells[row, None] = _place(top, self.centre, self.middle_x, self.row_y(row))
+                continue
+            for column in (0, 1):
+                self.cells[row, column] = _place(top, self.chain, self.column_x[column], self.row_y(row))
+
         self.casc = {}
-        x = self.row_left
-        for role, mos in self.row:
-            self.casc.setdefault(role, []).append(_place(top, mos, db.Trans.R90, x, self.cascode_y))
-            x += _frame(mos).height()
+        for stack, x in ((NEAR, self.side_x), (FAR, self.side_x + self.near_w)):
+            y = self.column_y
+            for role in stack:
+                self.casc[role] = _place(top, self.cascode[role], x, y)
+                y += _frame(self.cascode[role]).height()
 
-        def side(x, level):
-            return _place(top, self.aux, db.Trans.R90, x, self.side_y + level * self.aux_h)
+        # right of the centred rows: the IBIAS leg level with its cascode's source, the load next to it, and an
+        # inner cell beside each of them, tails first
+        rows = self.middle
+        source = self.casc["ibias"].strip(0)
+        strip = self.aux.strips[0]
 
-        self.tail_low, self.tail_high = side(self.outer_left, 0), side(self.outer_left, 1)
-        self.master, self.load = side(self.inner_left, 0), side(self.inner_left, 1)
-        self.bias = side(self.inner_right, 0)
-        self.spares = [side(self.inner_right, 1), side(self.outer_right, 0), side(self.outer_right, 1)]
+        def overlap(row):
+            low, high = self.row_y(row) + strip.bottom, self.row_y(row) + strip.top
+            return min(high, source.top) - max(low, source.bottom), -abs((low + high) // 2 - source.center().y)
 
+        bias = max(rows, key=overlap)
+        if overlap(bias)[0] < 800:
+            raise draw.DrawError("no centred row is level with the source of the IBIAS cascode")
+        load = bias - 1 if bias - 1 in rows else bias + 1
+        count = len(found.tails) + 1
+        first = max(rows[0], min(bias, load) - count + 2)
+        first = min(first, rows[-1] - count + 1)
+        inner_rows = list(range(first, first + count))
+        outer_x = self.right_x + self.aux_w
+        self.inner = {row: _place(top, self.aux, self.right_x, self.row_y(row)) for row in inner_rows}
+        self.outer = {row: _place(top, self.aux, outer_x, self.row_y(row)) for row in (bias, load)}
+        if not set(self.outer) <= set(self.inner):
+            raise draw.DrawError("an outer side cell has no inner one to take its gate from")
+        self.tails = [self.inner[row] for row in inner_rows[:-1]]
+        self.master = self.inner[inner_rows[-1]]
+        self.bias, self.load = self.outer[bias], self.outer[load]
+
+        # left of them the pull-up, up the inner stack and down the outer one
         self.units = []
-        for stack, number in enumerate(self.stacks):
-            levels = range(number) if stack == 0 else reversed(range(number))
-            self.units += [_place(top, self.unit, db.Trans.R0, self.stack_x[stack], self.band_y + level * self.unit_h)
-                           for level in levels]
+        if self.unit is not None:
+            width, height = _frame(self.unit).width(), _frame(self.unit).height()
+            for index in range(len(found.pullup)):
+                stack, step = divmod(index, self.per_stack)
+                if stack % 2:
+                    step = self.per_stack - 1 - step
+                self.units.append(_place(top, self.unit, self.middle_x - (stack + 1) * width,
+                                         self.row_y(rows[0]) + step * height))
 
-    def column(self):
+    def columns(self):
+        """Sources on the supply buses, gates on the gate buses, drains on met3 to their parts' buses."""
         top = self.top
-        drain_x = {part: self.casc[part][0].ends()[1].center().x for part in GROUP}
-        source_y = self.casc["m1"][0].ends()[1].center().y
-        vdd_x = self.chains[0].strip(0).center().x
-        self.mids = []
-        for role, placed in zip(self.rows, self.chains):
-            first, last = placed.strip(0), placed.strip(-1)
+        for (row, column), placed in self.cells.items():
+            if column is None:
+                continue
+            role = self.rows[row][column]
+            first = placed.strip(0)
             bars = placed.top()
             mid, gate_y = first.center().y, bars[0].center().y
+            key = self.segment(row, column)
             draw.box(top, "met1", bars[0].left, bars[0].bottom, bars[-1].right, bars[-1].top)
-            draw.via(top, vdd_x, mid, "met1", "met2")
-            self.tie((vdd_x, mid), (placed.frame.left, mid))
-            if role == "dummy":
+            draw.via(top, self.supply_x[column], mid, "met1", "met2")
+            self.tie((self.supply_x[column], mid), (placed.frame.left, mid))
+            self.supply[key].append(mid)
+            if role == DUMMY:
+                last = placed.strip(-1)
                 draw.box(top, "met1", first.left, mid - 150, last.right, mid + 150)
                 draw.wire(top, "met1", bars[0].center().x, mid, bars[0].center().x, gate_y)
                 continue
-            self.mids.append(mid)
-            draw.box(top, "met1", self.gate_left - 160, bars[0].bottom, bars[0].left, bars[0].top)
-            draw.box(top, "met1", bars[-1].right, bars[-1].bottom, self.gate_right + 160, bars[-1].top)
-            draw.via(top, self.gate_left, gate_y, "met1", "met2")
-            draw.via(top, self.gate_right, gate_y, "met1", "met2")
-            drain = last.center().x
+            drain, bus = self.drain_x[column], self.bus_x[column][role]
+            draw.via(top, self.gate_x[column], gate_y, "met1", "met2")
             draw.via(top, drain, mid, "met1", "met3")
-            draw.wire(top, "met3", drain, mid, drain_x[role], mid, BUS)
-            draw.via(top, drain_x[role], mid, "met2", "met3")
-        self.gates = [placed.top()[0].center().y for role, placed in zip(self.rows, self.chains) if role != "dummy"]
-        self.pin(SUPPLY, vdd_x, self.chains[-1].strip(0).center().y)
-        for part in GROUP:
-            highest = max(placed.strip(0).center().y for role, placed in zip(self.rows, self.chains) if role == part)
-            draw.wire(top, "met2", drain_x[part], source_y, drain_x[part], highest, BUS)
+            draw.wire(top, "met3", drain, mid, bus, mid, BUS)
+            draw.via(top, bus, mid, "met2", "met3")
+            self.fixed(mid, bus, drain)
+            self.spans[column, role].append(mid)
+            self.gates[key].append(gate_y)
 
-    def hop(self, placed, bus):
-        """The gate of a side cell to a gate bus, at a chain's middle clear of the chains' own gate stubs."""
-        left, right = placed.bars()
-        bar = right if bus > right.left else left
-        y = min(self.mids, key=lambda mid: abs(mid - placed.frame.center().y))
-        draw.wire(self.top, "met1", bar.center().x, y, bus, y)
-        draw.via(self.top, bus, y, "met1", "met2")
-        return y
+    def centred(self):
+        """Drains on met3 to their own bus, gates bridged to the rows above and below."""
+        top = self.top
+        for row in self.middle:
+            placed = self.cells[row, None]
+            bars = placed.top()
+            mid = placed.strip(0).center().y
+            draw.box(top, "met1", bars[0].left, bars[0].bottom, bars[-1].right, bars[-1].top)
+            draw.via(top, self.middle_drain_x, mid, "met1", "met3")
+            draw.wire(top, "met3", self.middle_drain_x, mid, self.middle_bus_x, mid, BUS)
+            draw.via(top, self.middle_bus_x, mid, "met2", "met3")
+            self.fixed(mid, self.middle_bus_x, self.middle_drain_x)
+            self.spans["middle", self.rows[row][0]].append(mid)
 
-    def bridge(self, left, right):
-        """Gates of two neighbouring cells joined across the ring they share."""
-        y = left.frame.center().y
-        draw.wire(self.top, "met1", left.bars()[1].center().x, y, right.bars()[0].center().x, y)
+        # gates: below and above the centred rows to both columns, between them one to the next
+        below, above = self.middle[0] - 1, self.middle[-1] + 1
+        for column in (0, 1):
+            if self.rows[below][column] != DUMMY:
+                self.bridge(self.cells[below, column], self.cells[self.middle[0], None])
+            if self.rows[above][column] != DUMMY:
+                self.bridge(self.cells[self.middle[-1], None], self.cells[above, column])
+        for lower, upper in zip(self.middle, self.middle[1:]):
+            self.bridge(self.cells[lower, None], self.cells[upper, None])
+
+    def straps(self):
+        """met3 across the dummy rows joining the left column's supply and gate buses to the right column's."""
+        top = self.top
+        for row in (0, len(self.rows) - 1):
+            low, high = self.row_y(row) + 300, self.row_y(row + 1) - 300
+            middle = (low + high) // 2
+            for buses, points in ((self.supply_x, self.supply), (self.gate_x, self.gates)):
+                y = self.crossing(low, high, middle, *buses)
+                draw.wire(top, "met3", buses[0], y, buses[1], y, BUS)
+                for column in (0, 1):
+                    draw.via(top, buses[column], y, "met2", "met3")
+                    points[self.segment(row, column)].append(y)
 
     def sides(self):
+        """Gates on the centred chains' bars, sources on met3 to the right supply bus, drains out."""
         top, found = self.top, self.found
+        for row in self.middle:
+            chain = self.cells[row, None]
+            inner, outer = self.inner.get(row), self.outer.get(row)
+            if inner is not None:
+                self.join(chain.bottom()[-1], inner.bottom()[0])
+            if outer is not None:
+                self.join(inner.bottom()[-1], outer.bottom()[0])
 
-        # master: a diode with its source at the joint
-        self.end_tie(self.master, True)
-        self.diode(self.master)
-        left_hops = [self.hop(self.master, self.gate_left), self.hop(self.load, self.gate_left)]
-        self.bridge(self.tail_low, self.master)
-        self.bridge(self.tail_high, self.load)
+            # these sources go on met3 to the right supply bus, since the li ring would drop millivolts on the way
+            strips = [chain.strip(0)] + [placed.strip(0) for placed in (inner, outer) if placed is not None]
+            low = max(strip.bottom for strip in strips) + 170
+            high = min(strip.top for strip in strips) - 170
+            xs = [strip.center().x for strip in strips] + [self.supply_x[1]]
+            y = self.crossing(low, high, low, min(xs), max(xs))
+            draw.wire(top, "met3", min(xs), y, max(xs), y, BUS)
+            for strip in strips:
+                draw.via(top, strip.center().x, y, "met1", "met3")
+            draw.via(top, self.supply_x[1], y, "met2", "met3")
 
-        # stage-2 load drains down the inner column
-        self.end_tie(self.load, True)
-        x, y = _centre(self.load.ends()[0])
-        draw.via(top, x, y, "met1", "met2")
-        self.pin(found.load["pins"]["D"], x, y)
+        self.diode(self.master, -1, self.master.mos.bottom[-1])
 
-        # the tail's drains meet across the joint
-        low, high = self.tail_low.ends()[1], self.tail_high.ends()[0]
-        draw.box(top, "met1", low.left, low.bottom, high.right, high.top)
-        x = low.center().x
-        draw.via(top, x, self.joint, "met1", "met2")
-        self.pin(found.tails[0]["pins"]["D"], x, self.joint)
-        self.end_tie(self.tail_low, False)
-        self.end_tie(self.tail_high, True)
+        # load, then the tails with their drains joined, out to stubs of their own
+        for placed, net in ((self.load, found.load["pins"]["D"]), (self.tails[0], found.tails[0]["pins"]["D"])):
+            strip = placed.strip(-1)
+            x = strip.center().x
+            lane = self.lane("right")
+            y = self.crossing(strip.bottom + 170, strip.top - 170, strip.center().y, lane, x)
+            draw.via(top, x, y, "met1", "met3")
+            self.over(net, x, y, lane)
+        x, y = _centre(self.tails[0].strip(-1))
+        for placed in self.tails[1:]:
+            end = _centre(placed.strip(-1))
+            draw.via(top, *end, "met1", "met2")
+            draw.wire(top, "met2", x, y, *end, BUS)
 
-        # IBIAS leg mirrors the master, its drain goes through the channel to its cascode
-        self.end_tie(self.bias, True)
-        right_hops = [self.hop(self.bias, self.gate_right)]
-        for placed in self.spares:
-            self.dummy(placed, False)
-        x, y = _centre(self.bias.ends()[0])
-        target = self.casc["ibias"][0].ends()[1].center()
-        draw.via(top, x, y, "met1", "met2")
-        draw.wire(top, "met2", x, self.channel_y, x, y, BUS)
-        draw.via(top, x, self.channel_y, "met2", "met3")
-        draw.wire(top, "met3", target.x, self.channel_y, x, self.channel_y, BUS)
-        draw.via(top, target.x, self.channel_y, "met2", "met3")
-        draw.wire(top, "met2", target.x, target.y, target.x, self.channel_y, BUS)
-
-        # gate buses either side of the column, the left one down to its pin
-        self.pin(found.master["pins"]["G"], self.gate_left, max(self.gates + left_hops))
-        span = self.gates + right_hops
-        draw.wire(top, "met2", self.gate_right, min(span), self.gate_right, max(span), BUS)
+        # IBIAS leg: drain straight across to its cascode's source
+        strip, source = self.bias.strip(-1), self.casc["ibias"].strip(0)
+        low, high = max(strip.bottom, source.bottom) + 170, min(strip.top, source.top) - 170
+        x, target = strip.center().x, source.center().x
+        y = self.crossing(low, high, (low + high) // 2, x, target)
+        draw.via(top, x, y, "met1", "met3")
+        draw.wire(top, "met3", x, y, target, y, BUS)
+        draw.via(top, target, y, "met1", "met3")
 
     def cascodes(self):
-        """Sources from above, drains down to their pins and every gate on one met3 line."""
-        top = self.top
-        line = self.casc["m1"][0].frame.center().y
-        gates = []
-        for part, device in list(self.found.cascodes.items()) + [("ibias", self.found.bias_cascode)]:
-            placed = self.casc[part][0]
-            lower, upper = placed.ends()
-            draw.via(top, *_centre(upper), "met1", "met2")
-            draw.via(top, *_centre(lower), "met1", "met2")
-            self.pin(device["pins"]["D"], *_centre(lower))
-            bar = placed.bars()[0]
-            gates.append(bar.center().x)
-            draw.via(top, bar.center().x, line, "met1", "met3")
-            if device["pins"]["D"] == device["pins"]["G"]:
-                self.diode(placed)
-        draw.wire(top, "met3", min(gates), line, max(gates), line, BUS)
-        self.dummy(self.casc["dummy"][0], True)
-        self.dummy(self.casc["dummy"][1], False)
+        """Sources from every bus of their part, the lowest drains straight down, the others to stubs of their own."""
+        top, found = self.top, self.found
+        devices = _stacked(found)
+
+        # sources from the buses, each on met3 of its own
+        for part in GROUP:
+            strip = self.casc[part].strip(0)
+            x = strip.center().x
+            for key in [key for key in self.spans if key[1] == part]:
+                bus = self.middle_bus_x if key[0] == "middle" else self.bus_x[key[0]][part]
+                y = self.crossing(strip.bottom + 170, strip.top - 170, strip.center().y, bus, x)
+                draw.via(top, x, y, "met1", "met3")
+                draw.wire(top, "met3", bus, y, x, y, BUS)
+                draw.via(top, bus, y, "met2", "met3")
+                self.spans[key].append(y)
+
+        # the lowest of each stack drains straight down
+        for role in (NEAR[0], FAR[0]):
+            strip = self.casc[role].strip(-1)
+            x, y = strip.center().x, strip.bottom + 200
+            draw.via(top, x, y, "met1", "met2")
+            self.pin(devices[role]["pins"]["D"], x, y)
+
+        # the others jog to lanes down the middle of their stacks; the replica's source leaves, not its drain
+        near_lanes = self.stack_lanes(self.side_x, self.near_w)
+        far_lanes = self.stack_lanes(self.side_x + self.near_w, _frame(self.cascode[FAR[0]]).width())
+        leaving = [("m3", -1, "D", near_lanes[0]), ("replica", 0, "S", far_lanes[0]), ("ibias", -1, "D", far_lanes[1])]
+        for role, index, terminal, lane in leaving:
+            x, y = _centre(self.casc[role].strip(index))
+            draw.via(top, x, y, "met1", "met2")
+            draw.wire(top, "met2", x, y, lane, y, BUS)
+            self.pin(devices[role]["pins"][terminal], lane, y)
+
+        # gate line: the stacks' lowest bars joined, each cell's bars to the next one's across their ring
+        low = self.casc[NEAR[0]].bottom()[0], self.casc[FAR[0]].bottom()[-1]
+        draw.box(top, "met1", low[0].left, max(bar.bottom for bar in low), low[1].right, min(bar.top for bar in low))
+        for stack in (NEAR, FAR):
+            for lower, upper in zip(stack, stack[1:]):
+                below, above = self.casc[lower].top()[0], self.casc[upper].bottom()[0]
+                x = below.center().x
+                draw.wire(top, "met1", x, below.center().y, x, above.center().y)
+        replica = self.casc["replica"]
+        self.diode(replica, -1, replica.mos.top[-1])
+        x, y = near_lanes[1], low[0].center().y
+        draw.via(top, x, y, "met1", "met2")
+        self.pin(found.replica["pins"]["G"], x, y)
 
     def pullup(self):
-        """Up the left stack, across the channel and down the right one, each cell entered where the last left."""
-        top = self.top
-        if not self.units:
+        """Up the inner stack and down the outer one from end strip to end strip, the gates on a spine up each."""
+        top, units = self.top, self.units
+        if not units:
             return
-        entry = "left"
-        for index, placed in enumerate(self.units):
-            strips = {"left": placed.strip(0), "right": placed.strip(-1)}
-            rings = {"left": placed.frame.left, "right": placed.frame.right}
-            edges = {"left": rings["left"] - HOP, "right": rings["right"] + HOP}
-            if index == 0:
-                strip = strips[entry]
-                self.tie(_centre(strip), (rings[entry], strip.center().y))
-            out = "right" if entry == "left" else "left"
-            x, y = _centre(strips[out])
-            edge = edges[out]
-            draw.wire(top, "met1", x, y, edge, y)
-            if index + 1 == len(self.units):
-                draw.via(top, edge, y, "met1", "met2")
-                self.pin(self.found.pullup[-1]["pins"]["D"], edge, y)
-                break
-            following = self.units[index + 1]
-            if index + 1 == self.stacks[0]:
-                # the jump between the stacks runs through the channel to the right stack's near strip
-                landing = following.strip(0)
-                far = following.frame.left - HOP
-                draw.wire(top, "met1", edge, y, edge, self.channel_y)
-                draw.wire(top, "met1", edge, self.channel_y, far, self.channel_y)
-                edge, y, entry = far, self.channel_y, "left"
-            else:
-                landing = following.strip(0) if out == "left" else following.strip(-1)
-                entry = out
-            draw.wire(top, "met1", edge, y, edge, landing.center().y)
-            draw.wire(top, "met1", edge, landing.center().y, *_centre(landing))
+        per = self.per_stack
 
-        # gates on a spine through each stack, the spines joined under the cascodes
+        # sides of each device's source and drain; the inner stack's top drain faces the outer stack
+        drain = [0 if (min(per, len(units)) - 1) % 2 == 0 else -1]
+        source = [_other(drain[0])]
+        for index in range(1, len(units)):
+            source.append(-1 if index % per == 0 else drain[-1])
+            drain.append(_other(source[-1]))
+
+        first = units[0].strip(source[0])
+        ring = units[0].frame.left if source[0] == 0 else units[0].frame.right
+        self.tie(_centre(first), (ring, first.center().y))
+        for index in range(1, len(units)):
+            low = _centre(units[index - 1].strip(drain[index - 1]))
+            high = _centre(units[index].strip(source[index]))
+            draw.via(top, *low, "met1", "met2")
+            draw.via(top, *high, "met1", "met2")
+            draw.wire(top, "met2", *low, *high, BUS)
+
+        # the last drain leaves on the outer stub, so that its met3 and the gate line's need not pass each other
+        drain_lane, gate_lane = self.lane("left"), self.lane("left")
+        x, y = _centre(units[-1].strip(drain[-1]))
+        self.fixed(y, drain_lane, x)
+        draw.via(top, x, y, "met1", "met3")
+        self.over(self.found.pullup[-1]["pins"]["D"], x, y, drain_lane)
+
         spines = []
-        for stack in (self.units[:self.stacks[0]], self.units[self.stacks[0]:]):
-            if not stack:
-                continue
-            lowest = min(stack, key=lambda placed: placed.frame.bottom)
-            highest = max(stack, key=lambda placed: placed.frame.bottom)
-            x = lowest.frame.center().x
-            draw.wire(top, "met1", x, lowest.bottom()[0].center().y, x, highest.top()[0].center().y)
-            y = lowest.strip(0).center().y
+        for start in range(0, len(units), per):
+            stack = sorted(units[start:start + per], key=lambda placed: placed.frame.bottom)
+            lowest, highest = stack[0].bottom()[0], stack[-1].top()[0]
+            x = lowest.center().x
+            draw.wire(top, "met1", x, lowest.center().y, x, highest.center().y)
+            spines.append((x, lowest.center().y, highest.center().y))
+        xs = [x for x, _, _ in spines]
+        low, high = max(low for _, low, _ in spines), min(high for _, _, high in spines)
+        y = self.crossing(low, high, (low + high) // 2, gate_lane, max(xs))
+        for x in xs:
             draw.via(top, x, y, "met1", "met3")
-            spines.append((x, y))
-        draw.wire(top, "met3", *spines[0], *spines[-1], BUS)
-        self.pin(self.found.pullup[0]["pins"]["G"], *spines[0])
+        draw.wire(top, "met3", min(xs), y, max(xs), y, BUS)
+        self.over(self.found.pullup[0]["pins"]["G"], min(xs), y, gate_lane)
 
-    def rings(self):
-        """Every guard ring on the supply, through li across the gaps."""
+    def buses(self):
         top = self.top
-        y = self.column_y + len(self.rows) // 2 * self.chain_h
-        draw.wire(top, "li", self.inner_left + self.aux_w, y, self.column_x, y, 340)
-        draw.wire(top, "li", self.column_x + self.chain_w, y, self.inner_right, y, 340)
-        draw.wire(top, "li", self.axis, self.band_top, self.axis, self.column_y, 340)
-        if not self.units:
-            return
-        draw.wire(top, "li", self.stack_x[0] + self.unit_w, self.stack_top, self.row_left, self.stack_top, 340)
-        draw.wire(top, "li", self.row_right, self.stack_top, self.stack_x[1], self.stack_top, 340)
+        for (column, part), span in self.spans.items():
+            x = self.middle_bus_x if column == "middle" else self.bus_x[column][part]
+            draw.wire(top, "met2", x, min(span), x, max(span), BUS)
 
-
-def _edges(box):
-    return box.left, box.bottom, box.right, box.top
+        # the left column's lower supply and gate segments leave as the pins
+        for points, xs, net in ((self.supply, self.supply_x, SUPPLY), (self.gates, self.gate_x, self.found.master["pins"]["G"])):
+            for (column, upper), heights in points.items():
+                x = xs[column]
+                if column == 0 and not upper:
+                    self.pin(net, x, max(heights))
+                else:
+                    draw.wire(top, "met2", x, min(heights), x, max(heights), BUS)
 
 
 def build(layout, design):
     found = members(design)
     drawing = _Drawing(layout, found)
     drawing.place()
-    drawing.column()
+    drawing.columns()
+    drawing.centred()
+    drawing.straps()
     drawing.sides()
     drawing.cascodes()
     drawing.pullup()
-    drawing.rings()
+    drawing.buses()
     _fill(drawing.top)
     nets = {net for net, _ in drawing.pins}
     if nets != found.leaving:

@@ -23,31 +23,49 @@ the design IS term alone (Eq. 28.3). The design review, section σ(ΔVBE) of the
 ## og_core
 
 The core is the voltage-mode bandgap of the architecture: Q1 and Q2 from og_pnp8_w3p40, Q3 with its
-dummy, R1 and R2 as res_high_po segments, PMOS sources of four series devices cascoded from node A,
+dummy, R1 and R2 as res_high_po segments, PMOS sources of series devices with their own cascodes,
 and a two-stage Miller amplifier with a PMOS input pair whose wells sit on its tail. The amplifier
-drives an NMOS that sinks a diode-connected PMOS master, which the sources mirror. The default
-design (specs/sky130_3v3.toml, W3p40 at 1 µA) has R1 of 5 and R2 of 69 segments of 1.41 × 46.06 µm
-and M3/M1 of 3/4 fingers. Its figures after extraction, from the og_core layout landing's signoff
-run, with those of the schematic from the og_core landing's run:
+drives an NMOS that sinks a diode-connected PMOS master, which the sources mirror. Q1 runs at p times
+the current I of Q2's eight units, because M1 is built of p times M2's fingers, so ΔVBE = VT ln(8p) and
+the gain G = (VREF − VEB3)/ΔVBE that carries every PTAT error to VREF falls as ln 8 / ln(8p).
 
-| Row | Limit | Worst after extraction | Where | Worst on the schematic |
-|---|---|---|---|---|
-| vref | 1.15 to 1.35 V | 1.2297 to 1.2362 V | ff_hot, fs | 1.2298 to 1.2362 V |
-| core_drift | ≤ 30 ppm/K | 23.6 ppm/K | fs | 23.6 ppm/K |
-| core_drift_mc | ≤ 36 ppm/K on each of 40 samples | 35.47 ppm/K | tt sample 40 | 39.15 ppm/K, 2 of 80 over |
-| core_balance | ≤ 1 mV | 0.0025 mV | ss_cold | 0.0025 mV |
-| core_psrr | ≥ 57 dB at 1 kHz | 69.3 dB | ff_hot | 70.2 dB |
-| core_pm | ≥ 45° | 63.5° | ff_hot | 68.7° |
-| core_sigma | ≤ 7 mV | 3.83 mV | tt, 40 samples | 4.50 mV |
-| startup | ≤ 1 % of the operating point | 0.0044 % | fs | 0.0017 % |
-| ibias | 0.6 to 1.8 times k I | 0.77 to 1.60 | ss_cold, ff_hot | 0.77 to 1.60 |
+The cascode gates sit on vc, one cascode |VGS| below the foot of a res_high_po chain RB from VDD. A
+replica of M2's cascode under RB carries the master's current from a copy of the master sink, so the
+sources keep the drop of that current across RB, which follows I(T) R1(T) and neither VDD nor the
+resistor corner. The start-up circuit pulls vg and vc down while VREF is low.
 
-The extracted capacitance, of the wiring (3,396 fF, signoff's og_core.wiring_fF) and of the drawn junctions, takes about 5° of phase margin. The
-mismatch rows draw other samples after extraction, because the extracted netlist orders its devices
-differently. core_drift_mc is met on these seeds by 0.5 ppm/K only: the kit's PNP mismatch model
-tilts the array's PTAT term (the design review, case 18), and the schematic's seeds found two samples
-over the limit. The tool predicts VREF 1.2354 V, 22.3 ppm/K, 4.76 mV of sigma and 8.24 µA of supply
-current at tt (12.07 µA at ff, 125 °C), and 45,269 µm² against the 44,030 µm² drawn.
+The tool tries p from 1 to 4 and both segment widths (0.69 and 1.41 µm) and keeps the smallest point
+whose predictions meet its targets: σ of VREF at most 5.6 mV, the median over 20 sets of the worst of
+200 dies' box drift at most 34 ppm/K, every stack its knee plus 0.1 V at ss, −40 °C and ff, 125 °C with
+both resistor corners at 3.3 V and at 3.0 V, and Q1 inside the unit's window at p I. The worst-die
+figure draws every tilt term at its σ: Q1's card draw (IS with XTI), its BF draw, the eight Q2 units,
+Q3, M2, M3, R2/R1 and the amplifier offset. The source overdrive is the largest of 0.8 to 0.3 V whose
+stacks keep their knees at 3.0 V, and RB leaves the sources their knee plus 0.12 V.
+
+The default design (specs/sky130_3v3.toml, W3p40 at 1 µA) takes p = 3: M1, M2 and M3 of 12, 4 and 3
+fingers, each finger five series pfets of 2.92/16.5 µm at 0.7 V of overdrive, R1 of 3 and R2 of 27
+segments of 1.41 × 119.32 µm, RB of 8 segments of 0.35 × 111.18 µm, an input pair of 48/20 µm and CC of
+9 pF. Its figures after extraction, from the signoff run of the p landing's CI run on a clean clone:
+
+| Row | Limit | Worst after extraction | Where |
+|---|---|---|---|
+| vref | 1.15 to 1.35 V | 1.2289 to 1.2349 V | ff_hot, fs |
+| core_drift | ≤ 30 ppm/K | 22.47 ppm/K | sf |
+| core_drift_mc | ≤ 36 ppm/K on each of 40 samples | 32.93 ppm/K | tt sample 28 |
+| core_balance | ≤ 1 mV | 0.0035 mV | ss_cold |
+| core_psrr | ≥ 57 dB at 1 kHz | 77.2 dB | ss_cold |
+| core_psrr_3v0 | ≥ 57 dB at 1 kHz, VDD at 3.0 V | 77.2 dB | ss_cold |
+| core_pm | ≥ 45° | 56.4° | ff_hot |
+| core_sigma | ≤ 7 mV | 5.16 mV | tt, 40 samples |
+| startup | ≤ 1 % of the operating point | 0.0017 % | sf |
+| ibias | 0.6 to 1.8 times k I | 0.73 to 1.50 | ss_cold, ff_hot |
+
+The tool predicts VREF 1.2342 V and 21.49 ppm/K at tt (signoff 1.2340 V and 21.80 ppm/K), 4.73 mV of
+sigma, 10.93 µA of supply current at tt and 15.98 µA at ff, 125 °C, and a worst of 200 dies of
+33.7 ppm/K. og_core is drawn at 330.83 × 163.95 µm, 54,240 µm² (signoff's og_core.area_um2), against
+54,934 µm² predicted. The extracted wiring holds 4,118 fF (og_core.wiring_fF). Outside CI, 300 mismatch
+samples at tt and 300 at ff_hot of the same extracted og_core drifted 23.8 ppm/K on average, the worst
+33.19 ppm/K, none over 36 (doc, og_core drift over mismatch).
 
 ### Layout
 
@@ -57,14 +75,14 @@ then builds six blocks from them and places the blocks in two rows around one ro
 
 | Block | Module | Contents |
 |---|---|---|
-| og_core_src | ourgauge.layout.core_sources | M1 to M3 as series chains in one column of 13 (D A B C A B C B A C B A D), the master, the IBIAS leg, the cascodes, the tail, the stage-2 load and the start-up pull-up |
-| og_core_pair | ourgauge.layout.core_pair | the input pair as a common-centroid quad (A B over B A), each half three fingers of 26.67/20 µm, with dummies at both ends |
+| og_core_src | ourgauge.layout.core_sources | M1 to M3 as series chains in two columns of 13 rows, mirrored through the block's centre with M3 across both columns in the middle rows and a dummy row at each end; the cascodes and MPC in two stacks beside them; the master, the IBIAS leg, the tails, the stage-2 load and the start-up pull-up |
+| og_core_pair | ourgauge.layout.core_pair | the input pair as a common-centroid quad (A B over B A) with dummies at both ends |
 | og_core_pnp | ourgauge.layout.core_pnp | og_pnp8 of the chosen unit, unchanged, with Q3 and its dummy on the array's middle row |
-| og_core_nload | ourgauge.layout.core_nload | the NMOS mirror as a common-centroid quad with dummy columns, the second stage, the sink and the start-up switch and kick |
-| og_core_res | ourgauge.layout.core_res | R1 and R2 in one row of 76 res_high_po segments in one guard ring (R1 at positions 8, 23, 37, 52 and 67, a dummy at each end), and RZ beside the row |
+| og_core_nload | ourgauge.layout.core_nload | the NMOS mirror as a common-centroid quad with dummy columns, the second stage, MNM with its copy MNC as the two fingers of one cell, and the start-up switch beside the kick chains MNSU and MNSV |
+| og_core_res | ourgauge.layout.core_res | R1 and R2 in one row of res_high_po segments along the pin edge in one guard ring (R1 interleaved, a dummy at each end), with RZ and then RB above it in rings of their own |
 | og_core_comp | ourgauge.layout.core_comp | CC as a 2 × 2 MIM array and RG |
 
-Every block takes its sizes, counts and nets from og_core's device table (ourgauge.core.devices), and
+Every block takes its sizes, counts and nets from og_core's device table (ourgauge.core_table), and
 ends its pins as met2 stubs on its lower edge. The lower row is mirrored so that both rows face the
 channel, where each net runs on one met3 track. The tracks are ordered so that no stub from above
 crosses one from below. VDD, VSS, VREF and IBIAS are labelled on their tracks. The centroid check
@@ -82,7 +100,7 @@ floorplan of og_core, each drift run had reached 7 of its 34 temperatures after 
 the run was stopped: about 19 minutes for one run, so the 85 drift runs of a sign-off run would not fit CI.
 
 `make design` copies the generated schematics, symbols, benches, hand figures (design/og_pnp8.json)
-and og_core's table (design/og_core.json) into design/, and the kit tables into ourgauge/data/,
+and og_core's table (design/og_core.json) into design/, and the kit tables (PNP cards, MOS figures and the pfet's body effect) into ourgauge/data/,
 where they are committed. Sign-off compares the
 committed copies with the ones just built.
 
@@ -90,9 +108,10 @@ committed copies with the ones just built.
 |---|---|---|
 | ourgauge.spec | | reads and checks the specification |
 | ourgauge.kit | `python3 -m ourgauge.kit table FILE` | the PNP cards as ngspice evaluates them, with their mismatch terms |
-| ourgauge.mos | `python3 -m ourgauge.mos table FILE` | VGS, gm, gds, vdsat and VT of the 5 V MOS devices at the five corners, and their pair mismatch |
+| ourgauge.mos | `python3 -m ourgauge.mos table FILE`, `python3 -m ourgauge.mos body FILE` | VGS, gm, gds, vdsat and VT of the 5 V MOS devices at the five corners, their pair mismatch, and the rise of the pfet's VGS with its well above its source |
 | ourgauge.resistor | | res_high_po segments from the kit's card: resistance over temperature and corner, mismatch |
-| ourgauge.core | `python3 -m ourgauge size SPEC` | og_core sized from its loop equations: design/og_core.json with every size, the R1 and R2 counts, the headroom of every stack and the predicted figures |
+| ourgauge.core | `python3 -m ourgauge size SPEC` | og_core sized from its loop equations: design/og_core.json with p, every size, the R1 and R2 counts, the headroom of every stack and the predicted figures |
+| ourgauge.core_table | | og_core's devices with their pins, sizes and parts, read by the schematic, the layout and the area model |
 | ourgauge.compare | `python3 -m ourgauge.compare JSON VALUES [--netlist layout] [--report REPORT]` | fails unless og_core's predicted VREF and drift lie within 2 % and 10 ppm/K of the signoff figures at tt, and its predicted area within 15 % of signoff's og_core.area_um2 |
 | ourgauge.area | | og_core's area before layout: each device as the cell its generator draws alone, plus 40 % for wiring and spacing |
 | ourgauge.bipolar | | VEB, beta, dVBE and its sigma, the slopes of VEB and the current window of each unit |
