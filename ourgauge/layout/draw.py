@@ -42,6 +42,10 @@ PIN_WIDTH = 400
 GRID = 5
 PIN_PITCH = 1000
 PIN_BAND = 1500
+# og_core's tracks run on met3 over the blocks' edges: within this much of its pin edge a block draws no met2
+# but its pin stubs, and no via2, met3 or anything above
+ROUTE_BAND = 11000
+ROUTE_LAYERS = ("via2", "met3", "via3", "met4", "via4", "met5")
 
 
 class DrawError(Exception):
@@ -224,11 +228,26 @@ class Block:
                 found -= stubs
             if not found.is_empty():
                 raise DrawError(f"{self.cell.name}: {layout.get_info(index)} drawn in the pin band at {found.bbox()}")
+
+        # the band over which og_core routes holds no met2 but the stubs, and nothing from via2 up
+        route = db.Region(db.Box(self.cell.bbox().left - 1, 0, self.cell.bbox().right + 1, ROUTE_BAND))
+        long_stubs = db.Region([db.Box(_down(x - PIN_WIDTH // 2), 0, _up(x + PIN_WIDTH // 2), ROUTE_BAND)
+                                for _, x in self.pins])
+        for name in ("met2",) + ROUTE_LAYERS:
+            index = layout.find_layer(*LAYERS[name])
+            if index is None:
+                continue
+            found = db.Region(self.cell.begin_shapes_rec_overlapping(index, route.bbox())) & route
+            if name == "met2":
+                found -= long_stubs
+            if not found.is_empty():
+                raise DrawError(f"{self.cell.name}: {name} drawn in the routing band at {found.bbox()}")
         return self
 
 
 def pin(cell, pins, net, x, y):
-    """A pin stub of net from the block's own met2 at (x, y) down to the block's edge."""
+    """A pin stub of net from the block's own met2 at (x, y) down to the block's edge; y lies at or above
+    ROUTE_BAND, so that the stub is all the block draws on met2 in the routing band."""
     box(cell, "met2", x - PIN_WIDTH // 2, 0, x + PIN_WIDTH // 2, y + PIN_WIDTH // 2)
     pins.append((net, x))
 
