@@ -1,4 +1,5 @@
-"""og_core's area before layout, from the size of the cell that the kit's generator draws for each device."""
+"""og_core's area before layout, from the size of the cell that the kit's generator draws for each device: alone with
+its own guard ring, as the first layout drew them, or without it, as the dense blocks draw them."""
 
 import math
 
@@ -23,6 +24,16 @@ FINGER_LIMIT = 27.0
 MOS_MIN_W = 0.42
 # wiring, spacing and the channel on top of the cells, as the area budget of the plan counts them
 WIRING = 0.40
+
+# the generators' cells with their guard ring off; a resistor cell is one segment wide plus a pitch for each
+# further segment, and 0.69 um segments have no generator entry here, so theirs follow the head of a 1.41 um one
+BARE_MOS_X = 0.66
+BARE_MOS_Y = {"pfet": 1.01, "nfet": 0.92}
+BARE_RES = {0.35: (1.27, 0.83), 0.69: (1.09, 1.17), 1.41: (1.81, 1.89)}
+BARE_RES_Y = 4.56
+# shared rings, tap stripes, the blocks' routing bands, the gaps between blocks and the tracks, as a share of the
+# bare cells: og_core's drawn area over its bare cells in the dense floorplan of the default design
+DENSE_WIRING = 0.57
 
 
 class AreaError(Exception):
@@ -87,6 +98,31 @@ def cells(design):
     return parts
 
 
+def bare(design):
+    """{part: um2} of every device of og_core as its generator draws it without a ring; CC lies over the resistor
+    block and takes no area of its own."""
+    parts = {}
+    for device in core_table.devices(design):
+        kind = device["kind"]
+        if kind in MOS_X:
+            fingers, finger = fold(device["w"], device["l"])
+            width, height = fingers * (device["l"] + MOS_PITCH) + BARE_MOS_X, finger + BARE_MOS_Y[kind]
+        elif kind == "res_high_po":
+            if device["w"] not in BARE_RES:
+                raise AreaError(f"{device['name']}: no cell size for a {device['w']:g} um res_high_po segment")
+            width, height = BARE_RES[device["w"]][0], device["l"] + BARE_RES_Y
+        elif kind == "cap_mim_m3_1":
+            continue
+        elif kind == "pnp":
+            width = height = PNP_UNIT[design["unit"]]
+        elif kind.startswith("og_pnp8_"):
+            width, height = pnp_array(design["unit"])
+        else:
+            raise AreaError(f"{device['name']}: no cell size for a {kind}")
+        parts[device["part"]] = parts.get(device["part"], 0.0) + width * height
+    return parts
+
+
 def predict(design):
-    """og_core's predicted area in um2: its cells and the wiring share on top."""
-    return sum(cells(design).values()) * (1 + WIRING)
+    """og_core's predicted area in um2: its bare cells and the share of the dense floorplan on top."""
+    return sum(bare(design).values()) * (1 + DENSE_WIRING)

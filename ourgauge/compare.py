@@ -8,7 +8,7 @@ from pathlib import Path
 
 VREF_PERCENT = 2.0
 DRIFT_PPM = 10.0
-AREA_PERCENT = 15.0
+AREA_PERCENT = 10.0
 AREA_FIGURE = "og_core.area_um2"
 CORNER = "tt"
 

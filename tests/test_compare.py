@@ -85,7 +85,7 @@ def _area(tmp_path, predicted, drawn):
     return design, values, report
 
 
-@pytest.mark.parametrize("predicted, passed", [(11490, True), (11510, False), (8510, True), (8490, False)])
+@pytest.mark.parametrize("predicted, passed", [(10990, True), (11010, False), (9010, True), (8990, False)])
 def test_area_just_inside_and_past_the_limit(tmp_path, predicted, passed):
     design, values, report = _area(tmp_path, predicted, 10000)
     lines, result = compare.compare(design, values, report=report)
@@ -93,10 +93,10 @@ def test_area_just_inside_and_past_the_limit(tmp_path, predicted, passed):
 
 
 def test_area_line_gives_its_sense(tmp_path):
-    design, values, report = _area(tmp_path, 45269, 52001)
+    design, values, report = _area(tmp_path, 48269, 52001)
     lines, result = compare.compare(design, values, report=report)
     assert result is True
-    assert lines[-1] == "og_core area: predicted 45269 um2, signoff 52001 um2, -12.9 % (limit 15 %)"
+    assert lines[-1] == "og_core area: predicted 48269 um2, signoff 52001 um2, -7.2 % (limit 10 %)"
 
 
 @pytest.mark.parametrize("figures, words", [

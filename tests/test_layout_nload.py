@@ -1,6 +1,7 @@
 import copy
 import json
 import re
+import shutil
 from collections import Counter
 from pathlib import Path
 
@@ -158,9 +159,9 @@ def test_kick_chains_on_their_nets(design, drawn):
 def test_band_holds_only_pin_stubs(drawn):
     _, _, block, _ = drawn
     layout = block.cell.layout()
-    band = db.Region(db.Box(block.cell.bbox().left, 0, block.cell.bbox().right, core_nload.PIN_BAND))
+    band = db.Region(db.Box(block.cell.bbox().left, 0, block.cell.bbox().right, draw.PIN_BAND))
     half = draw.PIN_WIDTH // 2
-    stubs = db.Region([db.Box(x - half, 0, x + half, core_nload.PIN_BAND) for _, x in block.pins])
+    stubs = db.Region([db.Box(x - half, 0, x + half, draw.PIN_BAND) for _, x in block.pins])
     met2 = layout.layer(*draw.LAYERS["met2"])
     for index in layout.layer_indexes():
         inside = db.Region(block.cell.begin_shapes_rec(index)) & band
@@ -169,6 +170,72 @@ def test_band_holds_only_pin_stubs(drawn):
             assert (stubs - inside).is_empty()
         else:
             assert inside.is_empty(), layout.get_info(index)
+
+
+def _flat(cell, name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*core_nload.LAYERS[name]))).merged()
+
+
+def test_routing_band_holds_only_the_stubs(drawn):
+    _, _, block, _ = drawn
+    cell = block.cell
+    band = db.Region(db.Box(cell.bbox().left, 0, cell.bbox().right, draw.ROUTE_BAND))
+    half = draw.PIN_WIDTH // 2
+    stubs = db.Region([db.Box(x - half, 0, x + half, draw.ROUTE_BAND) for _, x in block.pins])
+    assert (_flat(cell, "met2") & band - stubs).is_empty()
+    for name in draw.ROUTE_LAYERS:
+        assert (_flat(cell, name) & band).is_empty(), name
+    # each stub reaches past the band, where og_core's tracks may land on it anywhere
+    assert (stubs - _flat(cell, "met2")).is_empty()
+
+
+def test_one_ring_around_every_cell(drawn):
+    _, layout, block, _ = drawn
+    cell = block.cell
+    taps = list(_flat(cell, "tap").each())
+    assert len(taps) == 1
+    hull = db.Region(db.Polygon(list(taps[0].each_point_hull())))
+    assert (_flat(cell, "diff") - hull).is_empty()
+    # the generator drew no ring of its own: every tap is the block's, in one psdm
+    for inst in cell.each_inst():
+        assert db.Region(inst.cell.begin_shapes_rec(layout.layer(*draw.LAYERS["tap"]))).is_empty(), inst.cell.name
+    assert (_flat(cell, "tap") - _flat(cell, "psdm")).is_empty()
+
+
+def _placed(block, name):
+    """The box of each placed device cell on a layer, by cell name."""
+    found = {}
+    index = block.cell.layout().layer(*core_nload.LAYERS[name])
+    for inst in block.cell.each_inst():
+        box = db.Region(inst.cell.begin_shapes_rec(index)).bbox().transformed(inst.trans)
+        found.setdefault(inst.cell.name, []).append(box)
+    return found
+
+
+def test_cells_stand_at_the_kit_spacing(design, drawn):
+    _, _, block, _ = drawn
+    unit = core_nload.chains(design)[core_nload.LOAD[0]].entry(1)[0]
+    quad = _placed(block, "diff")[unit]
+    columns = sorted({box.left for box in quad})
+    rows = sorted({box.bottom for box in quad})
+    assert len(columns) == 4 and len(rows) == 2
+    width = quad[0].width()
+    assert {right - left - width for left, right in zip(columns, columns[1:])} == {core_nload.GAP}
+    frames = sorted({box.bottom: box for box in _placed(block, "poly")[unit]}.values(), key=lambda box: box.bottom)
+    assert frames[1].bottom - frames[0].top == core_nload.ROW_GAP
+    kicks = sorted(_placed(block, "poly")[core_nload.chains(design)[core_nload.KICK].entry()[0]],
+                   key=lambda box: box.bottom)
+    assert kicks[1].bottom - kicks[0].top == core_nload.ROW_GAP
+    assert (core_nload.GAP, core_nload.ROW_GAP) == (core_nload.DIFF_SPACE, core_nload.POLY_SPACE)
+
+
+@pytest.mark.parametrize("name", ["GAP", "ROW_GAP"])
+def test_spacing_below_the_kit_is_refused(design, drawn, monkeypatch, name):
+    folder, _, _, _ = drawn
+    monkeypatch.setattr(core_nload, name, getattr(core_nload, name) - draw.GRID)
+    layout = draw.read_devices(folder / "devices", [entry[0] for entry in core_nload.devices(design)])
+    with pytest.raises(draw.DrawError, match="closer than the kit's"):
+        core_nload.build(layout, design)
 
 
 def test_quad_is_common_centroid(design):
@@ -185,12 +252,40 @@ def test_quad_is_common_centroid(design):
                                                       for index in range(len(found[name].devices)))
 
 
-def test_missing_device_cell(design, drawn):
+def _garble(path, name, shape):
+    """path rewritten as a GDS whose cell name holds one diffusion and, for a ring, a tap around it."""
+    layout = db.Layout()
+    cell = layout.create_cell(name)
+    diffusion = db.Box(0, 0, 20000, 10000)
+    cell.shapes(layout.layer(*draw.LAYERS["diff"])).insert(diffusion)
+    if shape == "ring":
+        ring = db.Region(diffusion.enlarged(1000, 1000)) - db.Region(diffusion.enlarged(700, 700))
+        cell.shapes(layout.layer(*draw.LAYERS["tap"])).insert(ring)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("fault, words", [
+    ("missing", "no device cell {name}"),
+    ("text", "{name}.gds: not a gds"),
+    ("bare", "{name}: 0 strips"),
+    ("ring", "{name}: holds a guard ring of its own"),
+])
+@pytest.mark.parametrize("which", [0, -1])
+def test_missing_or_garbled_device_cell_is_named(design, drawn, tmp_path, fault, words, which):
     folder, _, _, _ = drawn
     names = [name for name, _, _ in core_nload.devices(design)]
-    layout = draw.read_devices(folder / "devices", names[:-1])
-    with pytest.raises(draw.DrawError, match=f"no device cell {names[-1]}"):
-        core_nload.build(layout, design)
+    shutil.copytree(folder / "devices", tmp_path / "devices")
+    name = names[which]
+    path = tmp_path / "devices" / f"{name}.gds"
+    if fault == "missing":
+        path.unlink()
+        names.remove(name)
+    elif fault == "text":
+        path.write_text("not a gds")
+    else:
+        _garble(path, name, fault)
+    with pytest.raises(draw.DrawError, match=words.format(name=name)):
+        core_nload.build(draw.read_devices(tmp_path / "devices", names), design)
 
 
 def test_load_of_three_in_series(design):

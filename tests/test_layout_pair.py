@@ -1,4 +1,5 @@
 import json
+import shutil
 from collections import defaultdict
 from pathlib import Path
 
@@ -53,8 +54,8 @@ def test_folding(design):
     pair = next(device for device in core.devices(design) if device["part"] == "pair")
     fingers, finger = core_pair.fold(pair["w"])
     half, dummy = core_pair.devices(design)
-    assert half[2] == {"w": finger, "l": 20, "nf": fingers, "guard": 1}
-    assert dummy[2] == {"w": finger, "l": 20, "nf": 1, "guard": 1}
+    assert half[2] == {"w": finger, "l": 20, "nf": fingers, "guard": 0}
+    assert dummy[2] == {"w": finger, "l": 20, "nf": 1, "guard": 0}
     for w in (40, 160, 333):
         fingers, finger = core_pair.fold(w)
         assert finger <= core_pair.FINGER_LIMIT
@@ -82,14 +83,22 @@ def test_dummies_sit_on_tail(drawn):
     assert shorted == [["tail"] * 4] * 4
 
 
+def _read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell(core_pair.CELL)
+
+
+def _flat(cell, name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*draw.LAYERS[name]))).merged()
+
+
 def test_pins_and_edge(drawn):
     block, gds, _ = drawn
     assert sorted(net for net, _ in block.pins) == ["a", "b", "d1", "o1", "tail"]
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(core_pair.CELL)
+    layout, cell = _read(gds)
     assert cell.bbox().bottom == 0
-    band = db.Region(db.Box(cell.bbox().left, 0, cell.bbox().right, core_pair.BAND))
+    band = db.Region(db.Box(cell.bbox().left, 0, cell.bbox().right, draw.PIN_BAND))
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if info.datatype in (5, 16):
@@ -99,6 +108,50 @@ def test_pins_and_edge(drawn):
             assert inside.merged().count() == len(block.pins)
         else:
             assert inside.is_empty(), info
+
+
+def test_routing_band_holds_only_the_stubs(drawn):
+    block, gds, _ = drawn
+    _, cell = _read(gds)
+    band = db.Region(db.Box(cell.bbox().left, 0, cell.bbox().right, draw.ROUTE_BAND))
+    half = draw.PIN_WIDTH // 2
+    stubs = db.Region([db.Box(x - half, 0, x + half, draw.ROUTE_BAND) for _, x in block.pins])
+    assert (_flat(cell, "met2") & band - stubs).is_empty()
+    for name in draw.ROUTE_LAYERS:
+        assert (_flat(cell, name) & band).is_empty(), name
+    # each stub reaches past the band, where og_core's tracks may land on it anywhere
+    assert (stubs - _flat(cell, "met2")).is_empty()
+
+
+def test_one_well_and_one_ring_around_the_quad(drawn):
+    _, gds, _ = drawn
+    layout, cell = _read(gds)
+    wells, taps = list(_flat(cell, "nwell").each()), list(_flat(cell, "tap").each())
+    assert len(wells) == 1 and len(taps) == 1
+    hull = db.Region(db.Polygon(list(taps[0].each_point_hull())))
+    diffusion = _flat(cell, "diff")
+    assert (diffusion - hull).is_empty() and (diffusion - db.Region(wells[0])).is_empty()
+    # the generator drew no ring of its own: every tap is the block's
+    for inst in cell.each_inst():
+        assert db.Region(inst.cell.begin_shapes_rec(layout.layer(*draw.LAYERS["tap"]))).is_empty(), inst.cell.name
+
+
+def test_halves_stand_at_the_kit_spacing(drawn):
+    # each dummy shares a strip with its half, so a row is two diffusions with the block's gap between them
+    _, gds, _ = drawn
+    _, cell = _read(gds)
+    diffusion = sorted((polygon.bbox() for polygon in _flat(cell, "diff").each()), key=lambda b: (b.bottom, b.left))
+    assert len(diffusion) == 4
+    for left, right in (diffusion[:2], diffusion[2:]):
+        assert right.left - left.right == core_pair.GAP == core_pair.DIFF_SPACE
+
+
+def test_gap_below_the_kit_spacing_is_refused(design, drawn, monkeypatch):
+    _, gds, _ = drawn
+    monkeypatch.setattr(core_pair, "GAP", core_pair.GAP - draw.GRID)
+    layout = draw.read_devices(gds.parent / "devices", {name for name, _, _ in core_pair.devices(design)})
+    with pytest.raises(draw.DrawError, match="closer than the kit's"):
+        core_pair.build(layout, design)
 
 
 def _net_areas(gds):
@@ -131,10 +184,40 @@ def test_both_devices_see_the_same_wiring(drawn):
     assert areas["o1"] == areas["d1"]
 
 
-def test_missing_device_cell_raises(design):
+def _garble(path, name, shape):
+    """path rewritten as a GDS whose cell name holds one diffusion and, for a ring, a tap around it."""
     layout = db.Layout()
-    with pytest.raises(draw.DrawError, match="no device cell"):
-        core_pair.build(layout, design)
+    cell = layout.create_cell(name)
+    diffusion = db.Box(0, 0, 20000, 10000)
+    cell.shapes(layout.layer(*draw.LAYERS["diff"])).insert(diffusion)
+    if shape == "ring":
+        ring = db.Region(diffusion.enlarged(1000, 1000)) - db.Region(diffusion.enlarged(700, 700))
+        cell.shapes(layout.layer(*draw.LAYERS["tap"])).insert(ring)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("fault, words", [
+    ("missing", "no device cell {name}"),
+    ("text", "{name}.gds: not a gds"),
+    ("bare", "{name}: 0 strips"),
+    ("ring", "{name}: holds a guard ring of its own"),
+])
+def test_missing_or_garbled_device_cell_is_named(design, drawn, tmp_path, fault, words):
+    _, gds, _ = drawn
+    names = sorted({name for name, _, _ in core_pair.devices(design)})
+    folder = tmp_path / "devices"
+    shutil.copytree(gds.parent / "devices", folder)
+    name = names[0]
+    path = folder / f"{name}.gds"
+    if fault == "missing":
+        path.unlink()
+        names.remove(name)
+    elif fault == "text":
+        path.write_text("not a gds")
+    else:
+        _garble(path, name, fault)
+    with pytest.raises(draw.DrawError, match=words.format(name=name)):
+        core_pair.build(draw.read_devices(folder, names), design)
 
 
 def test_unfoldable_width_raises():

@@ -1,5 +1,8 @@
 import collections
 import json
+import os
+import re
+import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +14,8 @@ from ourgauge.layout import draw
 
 ROOT = Path(__file__).resolve().parents[1]
 FREE = "*"
+# the kit deck's spacing rules that rows next to each other must keep, by layer
+KIT_RULES = {"diff": "difftap.3", "poly": "poly.2", "li": "li.3", "met1": "m1.2"}
 
 
 def _design(**changes):
@@ -153,13 +158,13 @@ def test_pins_and_size(built):
                                               "vc", "vx"}
     box = block.cell.bbox()
     assert box.left >= 0 and box.bottom == 0
-    assert 185000 <= box.width() <= 195000
-    assert 60000 <= box.height() <= 67000
+    assert 185000 <= box.width() <= 192000
+    assert 50000 <= box.height() <= 53000
     assert all(x % 5 == 0 for _, x in block.pins)
 
-    # nothing stands above the columns' top rings
-    _, boxes, _ = _chain_centres(design, block)
-    assert box.top == max(chain.top for chain in boxes)
+    # nothing stands outside the shared well but the pin stubs
+    well = _merged(block, "nwell").bbox()
+    assert (box.left, box.right, box.top) == (well.left, well.right, well.top)
 
 
 def test_extraction_matches_the_table(built):
@@ -205,12 +210,131 @@ def test_resized_design_draws(tmp_path):
     _assert_common_centroid(design, block)
 
 
-def test_missing_device_cell_raises(built):
+@pytest.mark.parametrize("fault", ["missing", "no file", "garbled file", "no strips", "own ring"])
+def test_bad_device_cell_raises_with_its_name(built, tmp_path, fault):
     design, _, _, folder, _ = built
     names = [name for name, _, _ in sources.devices(design)]
-    layout = draw.read_devices(folder / "devices", names[:-1])
-    with pytest.raises(draw.DrawError, match="no device cell"):
+    chain = sources.chain_cells(design)[0]
+    copy = tmp_path / "devices"
+    shutil.copytree(folder / "devices", copy)
+    if fault == "no file":
+        (copy / f"{chain}.gds").unlink()
+    if fault == "garbled file":
+        (copy / f"{chain}.gds").write_bytes(b"no stream here")
+    with pytest.raises(draw.DrawError, match=chain):
+        layout = draw.read_devices(copy, [name for name in names if fault != "missing" or name != chain])
+        cell = layout.cell(chain)
+        if fault == "no strips":
+            for index in [cell.cell_index(), *cell.called_cells()]:
+                layout.cell(index).clear(layout.layer(*draw.LAYERS["met1"]))
+        if fault == "own ring":
+            cell.shapes(layout.layer(*draw.LAYERS["tap"])).insert(cell.bbox().enlarged(500, 500))
         sources.build(layout, design)
+
+
+def _merged(block, name):
+    layout = block.cell.layout()
+    index = layout.find_layer(*draw.LAYERS[name])
+    return db.Region(block.cell.begin_shapes_rec(index)).merged()
+
+
+def test_one_well_and_one_ring_around_every_device(built):
+    design, block, *_ = built
+    assert all(parameters["guard"] == 0 for _, _, parameters in sources.devices(design))
+    wells = _merged(block, "nwell")
+    taps = _merged(block, "tap")
+    diffusion = _merged(block, "diff")
+    assert wells.count() == 1
+    assert taps.count() == 1
+    ring = next(taps.each())
+    assert ring.holes() > 0
+    assert (diffusion - db.Region(db.Polygon(list(ring.each_point_hull())))).is_empty()
+    assert (diffusion & taps).is_empty()
+    assert (diffusion - wells).is_empty()
+
+    # no device cell keeps a ring of its own
+    layout = block.cell.layout()
+    tap = layout.find_layer(*draw.LAYERS["tap"])
+    for instance in block.cell.each_inst():
+        assert db.Region(instance.cell.begin_shapes_rec(tap)).is_empty(), instance.cell.name
+
+
+def _kit_spacing():
+    """The spacing rules of KIT_RULES from the kit's KLayout deck, in nm."""
+    deck = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/drc/sky130A_mr.drc").read_text()
+    found = {}
+    for layer, rule in KIT_RULES.items():
+        match = re.search(r"\.space\(([\d.]+)[^)]*\)\.output\(\"" + re.escape(rule) + '"', deck)
+        assert match, rule
+        found[layer] = round(float(match.group(1)) * 1000)
+    return found
+
+
+def _shapes(instance, name):
+    layout = instance.cell.layout()
+    index = layout.find_layer(*draw.LAYERS[name])
+    return db.Region(instance.cell.begin_shapes_rec(index)).merged().transformed(instance.trans)
+
+
+def _dummy_gaps(design, block):
+    """For each layer of KIT_RULES, the least distance between a dummy chain's shapes and those of the chain next
+    to it in its column, over all four dummies."""
+    chain, dummy = sources.chain_cells(design)
+    instances = list(block.cell.each_inst())
+    gaps = {}
+    for placed in (instance for instance in instances if instance.cell.name == dummy):
+        column = [instance for instance in instances
+                  if instance.cell.name == chain and instance.bbox().left == placed.bbox().left]
+        neighbour = min(column, key=lambda instance: abs(instance.bbox().center().y - placed.bbox().center().y))
+        for name in KIT_RULES:
+            low, high = sorted((_shapes(placed, name), _shapes(neighbour, name)), key=lambda region: region.bbox().top)
+            gap = high.bbox().bottom - low.bbox().top
+            gaps[name] = min(gaps.get(name, gap), gap)
+    return gaps
+
+
+def test_rows_abut_at_the_kit_spacing(built):
+    design, block, *_ = built
+    kit = _kit_spacing()
+    gaps = _dummy_gaps(design, block)
+    assert all(gaps[name] >= kit[name] for name in kit), gaps
+    assert any(gaps[name] == kit[name] for name in kit), gaps
+
+    # active rows share their gate bars: the bars atop one chain are exactly those below the next
+    chain = sources.chain_cells(design)[0]
+    placed = sorted((instance for instance in block.cell.each_inst() if instance.cell.name == chain),
+                    key=lambda instance: (instance.bbox().left, instance.bbox().bottom))
+    shared = 0
+    for lower, upper in zip(placed, placed[1:]):
+        if lower.bbox().left != upper.bbox().left or not lower.bbox().overlaps(upper.bbox()):
+            continue
+        seam = db.Box(lower.bbox().left, _shapes(lower, "diff").bbox().top, lower.bbox().right,
+                      _shapes(upper, "diff").bbox().bottom)
+        assert ((_shapes(lower, "met1") & seam) ^ (_shapes(upper, "met1") & seam)).is_empty()
+        assert not (_shapes(lower, "met1") & seam).is_empty()
+        shared += 1
+    found = sources.members(design)
+    rows = sources.arrangement({part: len(chains) for part, chains in found.sources.items()})
+    centred = sum(1 for roles in rows if len(roles) == 1)
+    pairs = len(rows) - centred - 2
+    # the pair rows below and above the centred ones in both columns, and the centred rows themselves
+    assert shared == 2 * (pairs - 2) + centred - 1
+
+    # each chain is one diffusion with a strip between its series gates
+    assert len(sources.device(block.cell.layout(), chain).strips) == len(found.sources["m1"][0]) + 1
+
+
+def test_rows_just_past_the_kit_spacing_fail(built, monkeypatch):
+    design, block, _, folder, _ = built
+    kit = _kit_spacing()
+    gaps = _dummy_gaps(design, block)
+    binding = next(name for name in kit if gaps[name] == kit[name])
+    key = (binding, binding)
+    monkeypatch.setitem(sources.SPACE, key, sources.SPACE[key] - draw.GRID)
+    names = [name for name, _, _ in sources.devices(design)]
+    layout = draw.read_devices(folder / "devices", names)
+    closer = sources.build(layout, design)
+    assert _dummy_gaps(design, closer)[binding] < kit[binding]
 
 
 def test_unsupported_design_raises():

@@ -1,4 +1,5 @@
-"""og_core's layout: six blocks of kit devices in two rows, joined by one routing channel between the rows."""
+"""og_core's layout: five blocks of kit devices in two rows that face each other, joined by met3 tracks that run over
+both rows' routing bands, and CC's plate over the resistor block."""
 
 import argparse
 import json
@@ -11,14 +12,15 @@ from ourgauge import core
 from ourgauge.layout import DBU, read_gds
 from ourgauge.layout import core_comp, core_nload, core_pair, core_pnp, core_res, core_sources, draw
 
-# the upper row hangs from the channel's top edge, the lower row (mirrored) from its bottom edge
-UPPER = (core_sources, core_pair, core_pnp)
-LOWER = (core_nload, core_res, core_comp)
+# the upper row stands on the tracks, the lower row (mirrored) hangs from them
+UPPER = (core_sources, core_pair)
+LOWER = (core_nload, core_res, core_pnp)
 PORTS = ("VDD", "VSS", "VREF", "IBIAS")
-GAP = 3000
+GAP = 2000
 TRACK = 1000
 TRACK_WIDTH = 400
-MARGIN = 1000
+# the outer tracks keep this far inside the blocks' routing bands
+MARGIN = 700
 # a stub from above and one from below must not meet when closer than this in x
 CLEAR = draw.PIN_WIDTH + 400
 # steps of the lower row, in dbu, tried in turn until the tracks can be ordered
@@ -31,7 +33,7 @@ class LayoutError(Exception):
 
 
 def devices(design):
-    """Every generator call of every block, once."""
+    """Every generator call of every block, once; CC's plate is drawn once its site is known."""
     found = {}
     for module in UPPER + LOWER:
         for name, generator, parameters in module.devices(design):
@@ -61,15 +63,11 @@ def _order(pins):
     return ordered
 
 
-def assemble(layout, design):
-    top = layout.create_cell("og_core")
-    upper = [module.build(layout, design) for module in UPPER]
-    lower = [module.build(layout, design) for module in LOWER]
-
-    # rows, left to right; the lower row steps right until no stub from above meets two from below in a cycle
+def _rows(upper, lower):
+    """Blocks placed left to right in each row, and their pins; the lower row steps right until no stub from above
+    meets two from below in a cycle."""
     for shift in range(0, SHIFTS * SHIFT, SHIFT):
-        pins = []
-        placed = []
+        pins, placed = [], []
         for row, blocks in (("upper", upper), ("lower", lower)):
             x = shift if row == "lower" else 0
             for block in blocks:
@@ -79,39 +77,110 @@ def assemble(layout, design):
                 pins += [(net, offset + pin_x, row) for net, pin_x in block.pins]
                 x += box.width() + GAP
         try:
-            tracks = _order(pins)
+            return placed, pins, _order(pins)
         except LayoutError as error:
             failed = error
+    raise failed
+
+
+def _plate_array(cc):
+    columns, rows, plate_w, plate_l = core_comp.split(cc["w"], cc["l"])
+    return columns, rows, draw.um(plate_w), draw.um(plate_l)
+
+
+def _plate(layout, design, top, site, stubs, folder):
+    """CC's plate inside the site, an og_core box, turned so that its terminals face the tracks above it.
+
+    The plate's top plate is the first stage's output, so no pin stub of a block beneath may lie under its
+    keep-out."""
+    entries = core_comp.devices(design, site.width(), site.height())
+    draw.draw_devices(entries, Path(folder) / "plate")
+    for name, _, _ in entries:
+        if layout.cell(name) is None:
+            layout.read(str(Path(folder) / "plate" / f"{name}.gds"))
+    plate = core_comp.plate(layout, design, site.width(), site.height())
+    box = plate.cell.bbox()
+    trans = db.Trans(db.Trans.M0, db.Vector(site.center().x - box.center().x, site.top + box.bottom))
+    placed = trans * box
+    if not site.contains(placed.p1) or not site.contains(placed.p2):
+        raise LayoutError(f"CC's plate of {placed.width()} x {placed.height()} nm does not fit its site {site}")
+    keepout = trans * plate.keepout
+    for net, stub in stubs:
+        if stub.overlaps(keepout):
+            raise LayoutError(f"CC's plate at {keepout} lies over the pin {net} at {stub}")
+    for name in ("via2", "met3", "via3", "met4"):
+        index = layout.find_layer(*draw.LAYERS[name])
+        if index is None:
             continue
-        break
-    else:
-        raise failed
+        beneath = db.Region(top.begin_shapes_rec_touching(index, keepout)) & db.Region(keepout)
+        if not beneath.is_empty():
+            raise LayoutError(f"CC's plate at {keepout} lies over {name} at {beneath.bbox()}")
+    top.insert(db.CellInstArray(plate.cell.cell_index(), trans))
+    return [(net, trans * point) for net, point in plate.terminals]
 
-    # nets leaving one block only are an open wire, unless they are ports
-    for net in {net for net, _, _ in pins}:
-        count = len({id(block) for row, block, offset in placed for n, _ in block.pins if n == net})
-        if count < 2 and net not in PORTS:
-            raise LayoutError(f"net {net} leaves only one block")
 
-    height = 2 * MARGIN + len(tracks) * TRACK
-    level = {net: height - MARGIN - TRACK // 2 - index * TRACK for index, net in enumerate(tracks)}
+def assemble(layout, design, folder):
+    top = layout.create_cell("og_core")
+    upper = [module.build(layout, design) for module in UPPER]
+    lower = [module.build(layout, design) for module in LOWER]
+    placed, pins, tracks = _rows(upper, lower)
+
+    # the rows' pin edges stand apart only as far as the tracks need beyond both routing bands
+    needed = 2 * MARGIN + len(tracks) * TRACK
+    spread = draw._up(max(0, needed - 2 * draw.ROUTE_BAND))
+    edge = spread
+    first = edge + draw.ROUTE_BAND - MARGIN - TRACK // 2
+    level = {net: first - index * TRACK for index, net in enumerate(tracks)}
     for row, block, offset in placed:
-        if row == "upper":
-            trans = db.Trans(db.Vector(offset, height))
-        else:
-            trans = db.Trans(db.Trans.M0, db.Vector(offset, 0))
+        trans = db.Trans(db.Vector(offset, edge)) if row == "upper" else db.Trans(db.Trans.M0, db.Vector(offset, 0))
         top.insert(db.CellInstArray(block.cell.cell_index(), trans))
 
-    # stubs down or up to their track, and the tracks
+    # CC over the resistor block, its terminals taken up on met4
+    stubs = []
+    for row, block, offset in placed:
+        trans = db.Trans(db.Vector(offset, edge)) if row == "upper" else db.Trans(db.Trans.M0, db.Vector(offset, 0))
+        stubs += [(net, trans * db.Box(x - draw.PIN_WIDTH // 2, 0, x + draw.PIN_WIDTH // 2, draw.ROUTE_BAND))
+                  for net, x in block.pins]
+    res_row, res, res_offset = next(each for each in placed if each[1].cell.name == core_res.CELL)
+    site = db.Trans(db.Trans.M0, db.Vector(res_offset, 0)) * core_res.plate_site(res)
+    cc = core_comp.capacitor(design)
+    try:
+        core_comp.split(cc["w"], cc["l"], site.width(), site.height())
+    except draw.DrawError:
+        # a plate too large for the resistor block stands at the end of the lower row, below the tracks
+        width, height = core_comp.outline(*_plate_array(cc))
+        right = max(offset + block.cell.bbox().width() for row, block, offset in placed if row == "lower")
+        site = db.Box(right + GAP, -draw.ROUTE_BAND - height, right + GAP + width, -draw.ROUTE_BAND)
+    terminals = _plate(layout, design, top, site, stubs, folder)
+
+    # nets leaving one block only are an open wire, unless they are ports
+    owners = {}
+    for row, block, offset in placed:
+        for net, _ in block.pins:
+            owners.setdefault(net, set()).add(block.cell.name)
+    for net, _ in terminals:
+        owners.setdefault(net, set()).add(core_comp.CELL)
+    for net, found in owners.items():
+        if len(found) < 2 and net not in PORTS:
+            raise LayoutError(f"net {net} leaves only one block")
+        if net not in level:
+            raise LayoutError(f"net {net} has no track")
+
+    # stubs across the rows' edges to their tracks, CC's terminals down on met4, and the tracks
     for net, x, row in pins:
         y = level[net]
         if row == "upper":
-            draw.box(top, "met2", x - draw.PIN_WIDTH // 2, y, x + draw.PIN_WIDTH // 2, height)
+            draw.box(top, "met2", x - draw.PIN_WIDTH // 2, y, x + draw.PIN_WIDTH // 2, edge + draw.PIN_WIDTH // 2)
         else:
-            draw.box(top, "met2", x - draw.PIN_WIDTH // 2, 0, x + draw.PIN_WIDTH // 2, y)
+            draw.box(top, "met2", x - draw.PIN_WIDTH // 2, -draw.PIN_WIDTH // 2, x + draw.PIN_WIDTH // 2, y)
         draw.via(top, x, y, "met2", "met3")
+    for net, point in terminals:
+        y = level[net]
+        draw.wire(top, "met4", point.x, point.y, point.x, y)
+        draw.via(top, point.x, y, "met3", "met4")
+    ends = [(net, x) for net, x, _ in pins] + [(net, point.x) for net, point in terminals]
     for net in tracks:
-        xs = [x for n, x, _ in pins if n == net]
+        xs = [x for n, x in ends if n == net]
         y = level[net]
         left, right = min(xs), max(xs)
         if net in PORTS:
@@ -130,7 +199,7 @@ def build(design, device_folder, array_gds, output):
     if array.cell(name) is None:
         raise LayoutError(f"{array_gds}: holds no cell {name}")
     layout.read(str(array_gds))
-    top = assemble(layout, design)
+    top = assemble(layout, design, device_folder)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()

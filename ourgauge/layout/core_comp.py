@@ -1,6 +1,4 @@
-"""og_core_comp: the error amplifier's compensation capacitor CC and the sink's gate resistor RG.
-
-RZ, in series with CC, is drawn in og_core_res; the two blocks meet on cz in the routing channel."""
+"""og_core_comp: the compensation capacitor CC as a bare MIM plate, which og_core places over another block."""
 
 import dataclasses
 import math
@@ -11,88 +9,136 @@ from ourgauge import area, core
 from ourgauge.layout import draw
 
 CELL = "og_core_comp"
-# the band above the pin edge that holds nothing but the pin stubs
-BAND = 1500
-# capm.2b_a: a met3 shape off the bottom plate keeps 1.2 um from capm grown by 0.14 um
-PLATE_CLEAR = 1200 + 140
-# offset of a terminal via from the end of its contact pad
-PAD_END = 160
-MIM_SIDE = area.MIM_SIDE
+
+# plate sides, in nm; a side on 10 nm puts the generator's centred plate on the 5 nm grid
+SIDE = draw.um(area.MIM_SIDE)
+MIN_SIDE = 2000
+STEP = 10
+# sides tried either side of the squarest plate
+SEARCH = 40
+TOLERANCE = 1e-3
+
+# the generator's array: met3 beyond capm, met3 out to the bottom plate's contact, space between the plates' met3,
+# and the met4 that joins its rows past the array
+EDGE = 200
+CONTACT = 1660
+SPACING = 1200
+STUB = 600
+
+# capm.2b_a: other met3 keeps 1.2 um from capm grown by 0.14 um
+PLATE_CLEAR = 1340
+# m3.3cd and m4.5ab: other metal keeps 0.4 um from metal wider than 3 um
+WIDE_SPACE = 400
+
+# met4 that joins the top plates below the array, and the terminal pads
+BAR = 400
+RISER = 1000
+PAD = 1000
+
+LEFT = max(PLATE_CLEAR - EDGE, WIDE_SPACE)
+RIGHT = max(PLATE_CLEAR - CONTACT, WIDE_SPACE)
+TOP = max(PLATE_CLEAR - EDGE, STUB + WIDE_SPACE)
+BOTTOM = max(PLATE_CLEAR - EDGE, STUB + WIDE_SPACE + BAR + WIDE_SPACE) + PAD
 
 
-def _grid(value):
-    return int(round(value / 5)) * 5
+# the array of plates
+
+def capacitor(design):
+    found = [device for device in core.devices(design)
+             if device["part"] == "compensation" and device["kind"] == "cap_mim_m3_1"]
+    if len(found) != 1:
+        raise draw.DrawError(f"the design has {len(found)} compensation capacitors, expected one")
+    return found[0]
 
 
-def _floor(value):
-    return int(value) // 5 * 5
+def outline(columns, rows, w, l):
+    """(width, height) in nm that an array of w x l nm plates takes with its keep-out and its pads."""
+    width = columns * (w + EDGE + CONTACT) + (columns - 1) * SPACING + LEFT + RIGHT
+    height = rows * (l + 2 * EDGE) + (rows - 1) * SPACING + TOP + BOTTOM
+    return width, height
 
 
-# the block's devices
-
-def split(w, l):
-    """(columns, rows, unit w, unit l) of the squarest-plated MIM array within the generator's largest plate."""
-    columns, rows = math.ceil(w / MIM_SIDE - 1e-9), math.ceil(l / MIM_SIDE - 1e-9)
-    unit_w, unit_l = round(w / columns, 2), round(l / rows, 2)
-    if abs(unit_w * columns * unit_l * rows - w * l) > 1e-3 * w * l:
-        raise draw.DrawError(f"a {w:g} x {l:g} um MIM does not split into {columns} x {rows} plates on the 10 nm grid")
-    return columns, rows, unit_w, unit_l
+def _most(room, count, overhead):
+    """The longest plate side, in nm, of count plates in a row within room."""
+    if room is None:
+        return SIDE
+    side = (room + SPACING) // count - overhead - SPACING
+    return min(SIDE, side // STEP * STEP)
 
 
-@dataclasses.dataclass
-class Parts:
-    cc: dict
-    rg: list
+def _sides(target, most_w, most_l):
+    """(aspect, w, l) of the squarest plate of target nm2 within most_w x most_l, its area within TOLERANCE."""
+    low, high = max(MIN_SIDE, target / most_l), min(most_w, target / MIN_SIDE)
+    if low > high:
+        return None
+    centre = round(min(max(math.sqrt(target), low), high) / STEP) * STEP
+    best = None
+    for w in range(centre - SEARCH * STEP, centre + (SEARCH + 1) * STEP, STEP):
+        if not MIN_SIDE <= w <= most_w:
+            continue
+        l = round(target / w / STEP) * STEP
+        if not MIN_SIDE <= l <= most_l or abs(w * l - target) > TOLERANCE * target:
+            continue
+        key = (max(w, l) / min(w, l), abs(w * l - target), w, l)
+        if best is None or key < best:
+            best = key
+    if best is None:
+        return None
+    return best[0], best[2], best[3]
 
 
-def _chain(found, part, what):
-    chain = [device for device in found if device["part"] == part and device["kind"] == "res_high_po"]
-    if not chain:
-        raise draw.DrawError(f"the design has no {what} resistor in part {part}")
-    for device in chain[1:]:
-        if (device["w"], device["l"]) != (chain[0]["w"], chain[0]["l"]):
-            raise draw.DrawError(f"{device['name']}: {what} segments of unequal size")
-    for first, second in zip(chain, chain[1:]):
-        if first["pins"]["M"] != second["pins"]["P"]:
-            raise draw.DrawError(f"{first['name']} and {second['name']} are not in series")
-    return chain
+def split(w, l, width=None, height=None):
+    """(columns, rows, plate w, plate l in um) of CC's array in a width x height nm site, or in any room without one.
+
+    The fewest plates win, then the squarest plates, then the squarest outline; so an array chosen without a site
+    is also the one chosen for every site it fits."""
+    target = w * l * 1e6
+    least = math.ceil(target / (SIDE * SIDE) - 1e-9)
+    most = int(target // (MIN_SIDE * MIN_SIDE))
+    for plates in range(least, most + 1):
+        found = []
+        for columns in range(1, plates + 1):
+            if plates % columns:
+                continue
+            rows = plates // columns
+            most_w = _most(None if width is None else width - LEFT - RIGHT, columns, EDGE + CONTACT)
+            most_l = _most(None if height is None else height - TOP - BOTTOM, rows, 2 * EDGE)
+            if most_w < MIN_SIDE or most_l < MIN_SIDE:
+                continue
+            sides = _sides(target / plates, most_w, most_l)
+            if sides is None:
+                continue
+            aspect, plate_w, plate_l = sides
+            size = outline(columns, rows, plate_w, plate_l)
+            found.append((aspect, max(size) / min(size), columns, rows, plate_w, plate_l))
+        if found:
+            _, _, columns, rows, plate_w, plate_l = min(found)
+            return columns, rows, plate_w / 1000, plate_l / 1000
+    site = "any site" if width is None else f"a {width / 1000:g} x {height / 1000:g} um site"
+    raise draw.DrawError(f"CC's {w:g} x {l:g} um MIM fits no array of equal plates of "
+                         f"{MIN_SIDE / 1000:g} to {area.MIM_SIDE:g} um in {site}")
 
 
-def parts(design):
-    found = core.devices(design)
-    caps = [device for device in found if device["part"] == "compensation" and device["kind"] == "cap_mim_m3_1"]
-    if len(caps) != 1:
-        raise draw.DrawError(f"the design has {len(caps)} compensation capacitors, expected one")
-    return Parts(caps[0], _chain(found, "sink", "gate"))
+def _entry(columns, rows, w, l):
+    return draw.device("mim", w=w, l=l, nx=columns, ny=rows)
 
 
-def _resistor_entry(chain):
-    kind = "res" + f"{chain[0]['w']:.2f}".replace(".", "p")
-    if kind not in draw.GENERATORS:
-        raise draw.DrawError(f"{chain[0]['name']}: no generator draws res_high_po {chain[0]['w']:g} um wide")
-    return draw.device(kind, w=chain[0]["w"], l=chain[0]["l"], nx=len(chain), guard=1)
+def devices(design, width=None, height=None):
+    cc = capacitor(design)
+    return [_entry(*split(cc["w"], cc["l"], width, height))]
 
 
-def _mim_entry(cc):
-    columns, rows, unit_w, unit_l = split(cc["w"], cc["l"])
-    return draw.device("mim", w=unit_w, l=unit_l, nx=columns, ny=rows)
-
-
-def devices(design):
-    found = parts(design)
-    return [_mim_entry(found.cc), _resistor_entry(found.rg)]
-
-
-# the mim array as the generator draws it
+# the array as the generator draws it
 
 @dataclasses.dataclass
 class Mim:
-    """Columns of a cap_mim_m3_1 array, left to right, in the cell's own coordinates."""
+    """Columns of a cap_mim_m3_1 array, left to right, in the device cell's coordinates."""
 
     cell: db.Cell
-    bottom: list
     plates: list
+    bottom: list
     top: list
+    contacts: list
 
 
 def _boxes(region):
@@ -100,7 +146,8 @@ def _boxes(region):
 
 
 def mim(layout, name):
-    """Each column's met3 bottom plate (bbox of its rows), capm plates and met4 top plate."""
+    """Each column's capm plates bottom to top, the bbox of its met3 bottom plates, its met4 top plate and the met4
+    strip over its bottom plates' contacts."""
     cell = layout.cell(name)
     if cell is None:
         raise draw.DrawError(f"no device cell {name}")
@@ -120,148 +167,111 @@ def mim(layout, name):
                 break
         else:
             columns.append([plate])
+
     bottom, top = [], []
     for column in columns:
         plates = db.Region()
         for plate in column:
             plates.insert(plate)
-        under = met3.interacting(plates)
-        over = met4.interacting(plates)
+        under, over = met3.interacting(plates), met4.interacting(plates)
         if under.count() != len(column) or over.count() != 1:
             raise draw.DrawError(f"{name}: a column of {len(column)} plates on {under.count()} met3 and "
                                  f"{over.count()} met4 shapes, expected one of each per plate and one top plate")
         bottom.append(under.bbox())
         top.append(next(over.each()))
-    return Mim(cell, bottom, [sorted(column, key=lambda b: b.bottom) for column in columns], top)
+
+    # the bottom plates' contact strip lies right of its column, clear of the next one
+    contacts = _boxes(met4.not_interacting(capm))
+    limits = [column[0].left for column in columns[1:]] + [cell.bbox().right + 1]
+    for index, (column, limit) in enumerate(zip(columns, limits)):
+        strips = [strip for strip in contacts if column[0].right < strip.left and strip.right < limit]
+        if len(strips) != 1:
+            raise draw.DrawError(f"{name}: {len(strips)} bottom plate contacts right of column {index}, expected one")
+    if len(contacts) != len(columns):
+        raise draw.DrawError(f"{name}: {len(contacts)} met4 shapes off the plates for {len(columns)} columns")
+    return Mim(cell, [sorted(column, key=lambda b: b.bottom) for column in columns], bottom, top, contacts)
 
 
-# wiring
+# the plate cell
 
-def _inside(value, low, high):
-    return max(low, min(high, value))
+@dataclasses.dataclass
+class Plate:
+    """og_core_comp, with its outline at the origin: the box that other nets' via2, met3 and met4 keep out of,
+    and (net, centre) of the met4 pad of each terminal below it."""
 
-
-def _jumpers(cell, resistor, trans):
-    """Joins the segments in series on met1, alternately at the top and the bottom ends of their pads."""
-    shapes = draw.shapes(cell, "met1")
-    for index, (first, second) in enumerate(zip(resistor.pads, resistor.pads[1:])):
-        end = 1 - index % 2
-        left, right = first[end], second[end]
-        bottom = left.top - draw.WIDTH["met1"] if end else left.bottom
-        shapes.insert(trans * db.Box(left.left, bottom, right.right, bottom + draw.WIDTH["met1"]))
+    cell: db.Cell
+    keepout: db.Box
+    terminals: list
+    outline: db.Box
 
 
-def _ends(resistor):
-    """Via points of the chain's first terminal (bottom of the first segment) and its last, in the cell's
-    coordinates, and whether the last lies at the top."""
-    start = resistor.pads[0][0]
-    first = db.Point(_grid(start.center().x), start.bottom + PAD_END)
-    at_top = (len(resistor.pads) - 1) % 2 == 0
-    last = resistor.pads[-1][1 if at_top else 0]
-    x = _grid(last.center().x)
-    return first, db.Point(x, last.top - PAD_END if at_top else last.bottom + PAD_END), at_top
+def _put(cell, name, box):
+    return draw.box(cell, name, box.left, box.bottom, box.right, box.top)
 
 
-def _ring(resistor, trans):
-    """Centre lines (left, bottom, right, top) of the guard ring after trans."""
-    outer, inner = (trans * box for box in resistor.ring)
-    return ((outer.left + inner.left) // 2, (outer.bottom + inner.bottom) // 2,
-            (outer.right + inner.right) // 2, (outer.top + inner.top) // 2)
-
-
-def _feet(cap):
-    """Per column, the via point below the array that takes the top plate down, and the met4 stub that reaches it.
-
-    The met3 of that via must keep PLATE_CLEAR from the plates (capm.2b_a), which no point inside the array does, so
-    each top plate is carried on met4 about 1 um below the generator's own met4 before it turns down to met2."""
-    feet, half = [], draw.MIN_PAD["met3"] // 2
-    for plates, top in zip(cap.plates, cap.top):
-        edge = top.bbox()
-        foot = (db.Region(top) & db.Region(db.Box(edge.left, edge.bottom, edge.right, edge.bottom + 5))).bbox()
-        x = _grid(foot.center().x)
-        y = _floor(plates[0].bottom - PLATE_CLEAR - half)
-        if foot.width() > 2 * draw.MIN_PAD["met4"]:
-            foot = db.Box(x - half, 0, x + half, 0)
-        stub = db.Box(min(foot.left, x - half), y - half, max(foot.right, x + half), edge.bottom)
-        feet.append((db.Point(x, y), stub))
-    return feet
-
-
-def build(layout, design):
-    found = parts(design)
-    names = [entry[0] for entry in devices(design)]
-    cap = mim(layout, names[0])
-    rg = draw.resistor(layout, names[1])
-    if len(rg.pads) != len(found.rg):
-        raise draw.DrawError(f"{rg.cell.name}: {len(rg.pads)} segments for {len(found.rg)} resistors")
-    columns, rows, _, _ = split(found.cc["w"], found.cc["l"])
-    if (len(cap.plates), len(cap.plates[0])) != (columns, rows):
-        raise draw.DrawError(f"{cap.cell.name}: {len(cap.plates)} x {len(cap.plates[0])} plates, "
-                             f"expected {columns} x {rows}")
+def plate(layout, design, width, height):
+    """Draws CC as og_core_comp within a width x height nm site, from the device cell that devices() names for it."""
+    cc = capacitor(design)
+    columns, rows, plate_w, plate_l = split(cc["w"], cc["l"], width, height)
+    name = _entry(columns, rows, plate_w, plate_l)[0]
+    if layout.cell(name) is None:
+        raise draw.DrawError(f"no device cell {name}, the {columns} x {rows} array for a {width / 1000:g} x "
+                             f"{height / 1000:g} um site that devices(design, width, height) names")
+    cap = mim(layout, name)
+    counts = [len(column) for column in cap.plates]
+    if counts != [rows] * columns:
+        raise draw.DrawError(f"{name}: columns of {', '.join(map(str, counts))} plates, expected {columns} of {rows}")
+    size = (draw.um(plate_w), draw.um(plate_l))
+    for column in cap.plates:
+        for box in column:
+            if (box.width(), box.height()) != size:
+                raise draw.DrawError(f"{name}: a plate of {box.width()} x {box.height()} nm, expected "
+                                     f"{size[0]} x {size[1]}")
     if layout.cell(CELL) is not None:
         raise draw.DrawError(f"the layout already holds a cell {CELL}")
-    o1, cz = found.cc["pins"]["c0"], found.cc["pins"]["c1"]
-    o2, gn = found.rg[0]["pins"]["P"], found.rg[-1]["pins"]["M"]
-    body = {device["pins"]["B"] for device in found.rg}
-    if len(body) != 1:
-        raise draw.DrawError(f"the resistors' bodies are on {', '.join(sorted(body))}, expected one net")
-    vss = body.pop()
+    o1, cz = cc["pins"]["c0"], cc["pins"]["c1"]
+
+    # top plates joined on met4 below the array, clear of the contact strips
+    centres = [column[0].center().x for column in cap.plates]
+    plates = db.Box()
+    for column in cap.plates:
+        for box in column:
+            plates += box
+    metal = db.Box()
+    for box in cap.bottom + cap.contacts + [polygon.bbox() for polygon in cap.top]:
+        metal += box
+    lowest = min(box.bottom for box in cap.contacts + [polygon.bbox() for polygon in cap.top])
+    bar_top = min(lowest, min(box.bottom for box in cap.bottom) - STUB) - WIDE_SPACE
+    bar = db.Box(centres[0] - RISER // 2, bar_top - BAR, centres[-1] + RISER // 2, bar_top)
+    risers = [db.Box(x - RISER // 2, bar.bottom, x + RISER // 2, plates.bottom + RISER) for x in centres]
+    keepout = plates.enlarged(PLATE_CLEAR, PLATE_CLEAR) + (metal + bar).enlarged(WIDE_SPACE, WIDE_SPACE)
+
+    # pads just below the keep-out, o1 under the last top plate and cz under its contact strip; cz's pad ends
+    # with the strip so that met4 beyond the keep-out's side stays clear of it
+    strip = cap.contacts[-1]
+    pads = [(o1, centres[-1]), (cz, strip.right - PAD // 2)]
+    boxes = {net: db.Box(x - PAD // 2, keepout.bottom - PAD, x + PAD // 2, keepout.bottom) for net, x in pads}
+    extent = keepout + boxes[o1] + boxes[cz]
+    if extent.width() > width or extent.height() > height:
+        raise draw.DrawError(f"{name}: takes {extent.width()} x {extent.height()} nm with its keep-out and pads, "
+                             f"more than the {width} x {height} nm site")
+    place = db.Trans(-extent.left, -extent.bottom)
     cell = layout.create_cell(CELL)
-    pins = []
-
-    # mim at the lower left, its top plates carried below it on met4
-    feet = _feet(cap)
-    extent = cap.cell.bbox()
-    lowest = min(extent.bottom, *(stub.bottom for _, stub in feet))
-    place = db.Trans(-extent.left, BAND - lowest)
     cell.insert(db.CellInstArray(cap.cell.cell_index(), place))
-    for point, stub in feet:
-        draw.shapes(cell, "met4").insert(place * stub)
-        point = place * point
-        draw.via(cell, point.x, point.y, "met2", "met4")
-    first, last = (place * point for point, _ in (feet[0], feet[-1]))
-    if first != last:
-        draw.wire(cell, "met2", first.x, first.y, last.x, last.y)
-    draw.pin(cell, pins, o1, first.x, first.y)
 
-    # bottom plates joined across the gaps between columns
-    plates = [place * box for box in cap.bottom]
-    for left, right in zip(plates, plates[1:]):
-        draw.box(cell, "met3", left.right, min(left.bottom, right.bottom), right.left, max(left.top, right.top))
+    # bottom plates joined on met3 across the gaps between columns
+    for left, right in zip(cap.bottom, cap.bottom[1:]):
+        gap = db.Box(left.right, min(left.bottom, right.bottom), right.left, max(left.top, right.top))
+        _put(cell, "met3", place * gap)
 
-    # cz on a met3 tongue of the last bottom plate, down beside the last foot
-    half = draw.MIN_PAD["met3"] // 2
-    x_cz = plates[-1].right - half
-    draw.via(cell, x_cz, last.y, "met2", "met3")
-    draw.box(cell, "met3", x_cz - half, last.y, x_cz + half, plates[-1].bottom + draw.MIN_PAD["met3"])
-    draw.pin(cell, pins, cz, x_cz, last.y)
-
-    # rg against the mim's right edge, its pins a pin pitch apart after cz
-    start, end, at_top = _ends(rg)
-    x_o2 = x_cz + draw.PIN_PITCH
-    left = max(plates[-1].right, (place * extent).right, x_o2 - (start.x - rg.cell.bbox().left))
-    rg_trans = db.Trans(left - rg.cell.bbox().left, BAND - rg.cell.bbox().bottom)
-    cell.insert(db.CellInstArray(rg.cell.cell_index(), rg_trans))
-    _jumpers(cell, rg, rg_trans)
-    start, end = rg_trans * start, rg_trans * end
-    ring_left, ring_bottom, ring_right, _ = _ring(rg, rg_trans)
-    x_vss = x_o2 + draw.PIN_PITCH
-    x_gn = max(x_vss + draw.PIN_PITCH, end.x)
-    if at_top:
-        # the top terminal comes down clear of the first one's via
-        x_gn = max(x_gn, start.x + draw.PIN_PITCH)
-
-    # o2 and gn out on met2 to their pins, o2 to the left and gn to the right
-    for net, point, x in ((o2, start, x_o2), (gn, end, x_gn)):
-        draw.via(cell, point.x, point.y, "met1", "met2")
-        if x != point.x:
-            draw.wire(cell, "met2", point.x, point.y, x, point.y)
-        draw.pin(cell, pins, net, x, point.y)
-
-    # the p-tap ring to VSS from its bottom side
-    x_ring = _inside(x_vss, ring_left, ring_right)
-    draw.via(cell, x_ring, ring_bottom, "li", "met2")
-    if x_ring != x_vss:
-        draw.wire(cell, "met2", x_ring, ring_bottom, x_vss, ring_bottom)
-    draw.pin(cell, pins, vss, x_vss, ring_bottom)
-    return draw.Block(cell, sorted(pins, key=lambda pin: pin[1])).check()
+    for box in [bar] + risers:
+        _put(cell, "met4", place * box)
+    _put(cell, "met4", place * db.Box(centres[-1] - RISER // 2, keepout.bottom, centres[-1] + RISER // 2, bar.bottom))
+    _put(cell, "met4", place * db.Box(strip.left, keepout.bottom, strip.right, strip.bottom + PAD))
+    terminals = []
+    for net, _ in pads:
+        box = place * boxes[net]
+        _put(cell, "met4", box)
+        draw.label(cell, "met4", net, box)
+        terminals.append((net, box.center()))
+    return Plate(cell, place * keepout, terminals, place * extent)

@@ -1,5 +1,9 @@
 """og_core's nfets in one block: the mirror load as a common-centroid quad, the second stage, the master sink with
-its copy for the cascode bias and, when og_core has them, the start-up switch and the two kick chains."""
+its copy for the cascode bias and, when og_core has them, the start-up switch and the two kick chains.
+
+Every cell stands in one p-tap guard ring on VSS at the kit's least spacing from its neighbours. The kick chains run
+along the pin edge, the second stage and the sinks above them with the switch over the sinks, then a crossbar of the
+ring, and the quad on top, so that each diffusion lies within the kit's latch-up reach of a tap."""
 
 import dataclasses
 
@@ -20,15 +24,45 @@ KICK_COPY = "MNSV"
 STARTUP = "startup"
 # the load quad by (column, row): each device's chain and its index in it, every chain on one diagonal; the
 # columns 0 and 3 hold the dummies
-QUAD = {(1, 0): ("MNO", 1), (2, 0): ("MND", 1), (1, 1): ("MND", 0), (2, 1): ("MNO", 0)}
-# only the met2 pin stubs may enter this band above the block's lower edge
-PIN_BAND = 1500
+QUAD = {(1, 0): ("MND", 1), (2, 0): ("MNO", 1), (1, 1): ("MNO", 0), (2, 1): ("MND", 0)}
 # a via on a strip keeps this far inside the strip's ends, clear of the gate bars
 STRIP_END = 300
 LI_WIDTH = 330
-# the rings of two cells stay this far apart between centre lines, because Magic refuses tap contacts of two
-# subcells that partly overlap and the psdm around each ring must then clear the next by 0.38 um
-RING_GAP = 1000
+
+# kit rules that set the block's spacing, in nm
+DIFF_SPACE = 300
+POLY_SPACE = 210
+TAP_SPACE = 370
+CONTACT_TAP_SPACE = 235
+CONTACT_DIFF_SPACE = 190
+HVI_OVER_TAP = 185
+IMPLANT_SPACE = 380
+NPC_SPACE = 270
+HVNTM_SPACE = 700
+
+# no diffusion lies farther than this from the line of a tap bar (LU.2)
+REACH = 15000
+
+# the block's spacing: between the diffusions of neighbouring cells in a row, and between the poly of stacked rows
+GAP = DIFF_SPACE
+ROW_GAP = POLY_SPACE
+
+# the guard ring's tap, li and psdm are centred on its line, with contacts along it
+TAP = 290
+TAP_LI = 170
+TAP_IMPLANT = 540
+CONTACT = 170
+CONTACT_PITCH = 340
+
+# the switch's left end stands this far right of the quad's, clear of the stub at the sinks' outer strip
+SWITCH_X = 1000
+# met3 over the sinks just above the routing band: the copy's drain across to its strip, and VSS across to the
+# second stage's source
+COPY_Y = draw.ROUTE_BAND + draw.MIN_PAD["met3"]
+GROUND_Y = COPY_Y + 2 * draw.MIN_PAD["met3"]
+# the met1 pad of a via up from a strip, as draw.via lays it
+_, VIA_CUT, _, VIA_BELOW, VIA_ABOVE = draw.CUTS["met1"]
+VIA_PAD = max(draw.MIN_PAD["met1"], VIA_CUT + 2 * max(VIA_BELOW, VIA_ABOVE) + 4 * draw.GRID)
 
 
 @dataclasses.dataclass
@@ -45,7 +79,7 @@ class Chain:
     l: float
 
     def entry(self, fingers=None):
-        return draw.device("nfet", w=self.w, l=self.l, nf=fingers or len(self.devices), guard=1)
+        return draw.device("nfet", w=self.w, l=self.l, nf=fingers or len(self.devices), guard=0)
 
 
 def _prefix(name):
@@ -129,93 +163,164 @@ def devices(design):
     return list(unique.values())
 
 
-# placed device cells
+# device cells without their own rings
 
-def _snap(value):
-    return int(round(value / 5)) * 5
+# the generators' implants beside draw's layers
+LAYERS = dict(draw.LAYERS, npc=(95, 20), hvntm=(125, 20))
+
+
+def _region(cell, name):
+    index = cell.layout().find_layer(*LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
 
 @dataclasses.dataclass
-class Placed:
-    """A device cell in the block: its ring's centre line and its terminals, left to right."""
+class Mos:
+    """A MOS cell drawn without a guard ring: its diffusion, its extent over diffusion and poly, the extent of its
+    poly contacts, its source and drain strips left to right and one gate bar per finger above and below the
+    diffusion."""
 
+    cell: db.Cell
+    diff: db.Box
     frame: db.Box
+    contacts: db.Box
     strips: list
     top: list
     bottom: list
 
 
-def _frame(mos):
-    outer, inner = mos.ring
-    return db.Box((outer.left + inner.left) // 2, (outer.bottom + inner.bottom) // 2,
-                  (outer.right + inner.right) // 2, (outer.top + inner.top) // 2)
+def mos(layout, name):
+    cell = layout.cell(name)
+    if cell is None:
+        raise draw.DrawError(f"no device cell {name}")
+    if not _region(cell, "tap").is_empty():
+        raise draw.DrawError(f"{name}: holds a guard ring of its own")
+    diffusion = list(_region(cell, "diff").merged().each())
+    if len(diffusion) != 1:
+        raise draw.DrawError(f"{name}: {len(diffusion)} diffusions, expected one")
+    active = diffusion[0].bbox()
+    contacts = (_region(cell, "licon") - _region(cell, "diff")).bbox()
+    metal = [polygon.bbox() for polygon in _region(cell, "met1").merged().each()]
+    strips = sorted((b for b in metal if b.height() > b.width() and active.bottom <= b.center().y <= active.top),
+                    key=lambda b: b.left)
+    top = sorted((b for b in metal if b.width() >= b.height() and b.bottom >= active.top), key=lambda b: b.left)
+    bottom = sorted((b for b in metal if b.width() >= b.height() and b.top <= active.bottom), key=lambda b: b.left)
+    if not top or len(strips) != len(top) + 1 or len(top) != len(bottom) or contacts.empty():
+        raise draw.DrawError(f"{name}: {len(strips)} strips, {len(top)} top and {len(bottom)} bottom gate bars")
+    return Mos(cell, active, active + _region(cell, "poly").bbox(), contacts, strips, top, bottom)
 
 
-def _size(layout, name):
-    frame = _frame(draw.mos(layout, name))
-    return frame.width(), frame.height()
+MIRROR = db.Trans(2, True, 0, 0)
+TURN = db.Trans(3, False, 0, 0)
 
 
-def _place(cell, layout, name, x, y, mirror=False):
-    """The device cell with its ring's lower left corner at (x, y), mirrored left to right when asked."""
-    mos = draw.mos(layout, name)
-    frame = _frame(mos)
-    if mirror:
-        trans = db.Trans(db.Trans.M90, db.Vector(x + frame.right, y - frame.bottom))
-    else:
-        trans = db.Trans(db.Vector(x - frame.left, y - frame.bottom))
-    cell.insert(db.CellInstArray(mos.cell.cell_index(), trans))
+class Placed:
+    """A device cell in the block, turned by orient and moved so that its frame's lower left corner is at (x, y);
+    strip(index) and the bars are the cell's own, in the block's coordinates."""
 
-    def moved(boxes):
-        return sorted((box.transformed(trans) for box in boxes), key=lambda box: box.left)
+    def __init__(self, block, mos, x, y, orient=db.Trans()):
+        frame = orient * mos.frame
+        self.mos = mos
+        self.trans = db.Trans(x - frame.left, y - frame.bottom) * orient
+        block.insert(db.CellInstArray(mos.cell.cell_index(), self.trans))
 
-    return Placed(frame.transformed(trans), moved(mos.strips), moved(mos.top), moved(mos.bottom))
+    @property
+    def diff(self):
+        return self.trans * self.mos.diff
 
+    @property
+    def frame(self):
+        return self.trans * self.mos.frame
 
-def _along(strip, fraction):
-    """A point on the strip's centre line, a fraction of its length up and clear of its ends."""
-    y = _snap(strip.bottom + fraction * strip.height())
-    return strip.center().x, min(max(y, strip.bottom + STRIP_END), strip.top - STRIP_END)
+    @property
+    def contacts(self):
+        return self.trans * self.mos.contacts
 
+    @property
+    def top(self):
+        return [self.trans * bar for bar in self.mos.top]
 
-def _bridge(cell, placed, strip, y=None):
-    """li from a strip at the cell's side to the ring beside it."""
-    y = strip.center().y if y is None else y
-    ring = placed.frame.left if strip is placed.strips[0] else placed.frame.right
-    draw.wire(cell, "li", ring, y, strip.center().x, y, LI_WIDTH)
+    @property
+    def bottom(self):
+        return [self.trans * bar for bar in self.mos.bottom]
 
-
-def _tie(cell, placed):
-    """Every terminal of a dummy on its ring."""
-    _bridge(cell, placed, placed.strips[0])
-    _bridge(cell, placed, placed.strips[-1])
-    for bar in placed.bottom:
-        x = bar.center().x
-        draw.wire(cell, "li", x, placed.frame.bottom, x, bar.center().y, LI_WIDTH)
+    def strip(self, index):
+        return self.trans * self.mos.strips[index]
 
 
-def _link(cell, lower, upper):
-    """li across the gap between the rings of two neighbouring cells."""
-    a, b = lower.frame, upper.frame
-    if a.top <= b.bottom:
-        x = _snap((max(a.left, b.left) + min(a.right, b.right)) / 2)
-        draw.wire(cell, "li", x, a.top, x, b.bottom, LI_WIDTH)
-    else:
-        y = _snap((max(a.bottom, b.bottom) + min(a.top, b.top)) / 2)
-        draw.wire(cell, "li", a.right, y, b.left, y, LI_WIDTH)
+def _under(mos):
+    """The least space from a tap's edge below the cell up to its frame."""
+    return max(CONTACT_TAP_SPACE - (mos.contacts.bottom - mos.frame.bottom),
+               TAP_SPACE - (mos.diff.bottom - mos.frame.bottom))
+
+
+def _over(placed):
+    """The lowest edge of a tap above the placed cells."""
+    return max(max(cell.contacts.top + CONTACT_TAP_SPACE, cell.diff.top + TAP_SPACE) for cell in placed)
+
+
+def ring(cell, xs, ys, implant):
+    """Tap bars along the lines x in xs and y in ys, each from the first line across to the last, with their li,
+    contacts and implant; no contact sits where two bars cross."""
+    half, li, cut = TAP // 2, TAP_LI // 2, CONTACT // 2
+    for bar in [db.Box(xs[0], y, xs[-1], y) for y in ys] + [db.Box(x, ys[0], x, ys[-1]) for x in xs]:
+        for name, width in (("tap", half), ("li", li), (implant, TAP_IMPLANT // 2)):
+            draw.box(cell, name, bar.left - width, bar.bottom - width, bar.right + width, bar.top + width)
+    for y in ys:
+        for x in range(xs[0] + CONTACT_PITCH, xs[-1] - CONTACT_PITCH + 1, CONTACT_PITCH):
+            draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
+    for x in xs:
+        for low, high in zip(ys, ys[1:]):
+            for y in range(low + CONTACT_PITCH, high - CONTACT_PITCH + 1, CONTACT_PITCH):
+                draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
+
+
+def fill(cell, name, space):
+    """The gaps narrower than space between the cells' own shapes on a layer, filled."""
+    drawn = _region(cell, name).merged()
+    closed = drawn.sized(space // 2).sized(-(space // 2))
+    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(closed - drawn)
+
+
+def _reach(cells, lines):
+    """Refuses a cell whose diffusion reaches farther than REACH from every tap line."""
+    for placed in cells:
+        low, high = placed.diff.bottom, placed.diff.top
+        points = [low, high] + [(a + b) // 2 for a, b in zip(lines, lines[1:]) if low < (a + b) // 2 < high]
+        if any(min(abs(y - line) for line in lines) > REACH for y in points):
+            raise draw.DrawError(f"{placed.mos.cell.name}: its diffusion lies beyond {REACH} nm of the ring's taps")
+
+
+def _bridge(cell, strip, x):
+    """li from the middle of a strip across to the ring line at x."""
+    y = strip.center().y
+    draw.wire(cell, "li", x, y, strip.center().x, y, LI_WIDTH)
+
+
+def _tie(cell, placed, bars):
+    """Both outer strips of a dummy joined through the gate bars on one side: each strip meets the bar beside it
+    at the corner."""
+    first, last = placed.strip(0), placed.strip(-1)
+    left, right = (first, last) if first.left < last.left else (last, first)
+    for strip, bar in ((left, bars[0]), (right, bars[-1])):
+        if bar.bottom >= strip.top:
+            y0, y1 = strip.top - bar.height(), bar.top
+        else:
+            y0, y1 = bar.bottom, strip.bottom + bar.height()
+        x0, x1 = (strip.left, bar.left + bar.height()) if strip is left else (bar.right - bar.height(), strip.right)
+        draw.box(cell, "met1", x0, y0, x1, y1)
+
+
+def _stub(cell, pins, name, x, y):
+    """A via up from met1 at (x, y) and the pin stub of net name under it, which reaches at least the routing
+    band's edge."""
+    draw.via(cell, x, y, "met1", "met2")
+    draw.pin(cell, pins, name, x, max(draw.ROUTE_BAND, y))
 
 
 def _join(cell, bars):
     draw.box(cell, "met1", bars[0].left, bars[0].bottom, bars[-1].right, bars[-1].top)
     return bars[len(bars) // 2].center()
-
-
-def _on_bar(bars, x):
-    """(x, y) on the gate bars, refused where a via would come too near the end of a strip."""
-    for bar in bars:
-        if bar.left + STRIP_END <= x <= bar.right - STRIP_END:
-            return x, bar.center().y
-    raise draw.DrawError(f"no room for a via on the gate bars at x = {x} nm")
 
 
 def _path(cell, metal, points):
@@ -263,63 +368,6 @@ class Nets:
                                              f"{draw.SPACE[metal]} nm")
 
 
-def _quad(cell, layout, unit):
-    """The load's eight cells with their rings linked and the dummies tied down."""
-    width, height = _size(layout, unit)
-    frame, extent = _frame(draw.mos(layout, unit)), layout.cell(unit).bbox()
-    x0, y0 = frame.left - extent.left, PIN_BAND + frame.bottom - extent.bottom
-    quad = {}
-    for column in range(4):
-        for row in range(2):
-            x, y = x0 + column * (width + RING_GAP), y0 + row * (height + RING_GAP)
-            quad[column, row] = _place(cell, layout, unit, x, y)
-    for column in range(4):
-        _link(cell, quad[column, 0], quad[column, 1])
-        for row in range(2):
-            if column < 3:
-                _link(cell, quad[column, row], quad[column + 1, row])
-            if (column, row) not in QUAD:
-                _tie(cell, quad[column, row])
-    return quad
-
-
-def _rows(cell, layout, names, quad):
-    """The second stage and the sinks on the quad, then the two kick chains over the sinks with the switch beside
-    them."""
-    x0, right = quad[0, 0].frame.left, quad[3, 1].frame.right
-    stage, sinks = _size(layout, names[STAGE]), _size(layout, names[SINK])
-    y_stage = quad[0, 1].frame.top + RING_GAP
-    x_sinks = right - sinks[0]
-    if x_sinks < x0 + stage[0] + RING_GAP:
-        raise draw.DrawError(f"{SINK} and {SINK_COPY} do not fit beside {STAGE}")
-    placed = {STAGE: _place(cell, layout, names[STAGE], x0, y_stage, mirror=True)}
-    _link(cell, quad[0, 1], placed[STAGE])
-    if KICK not in names:
-        placed[SINK] = _place(cell, layout, names[SINK], x_sinks, y_stage)
-        _link(cell, quad[3, 1], placed[SINK])
-        return placed
-
-    # the kick chains end over the sinks' right strip, so the first one's drain meets the master sink's straight up
-    kick, copy, switch = (_size(layout, names[name]) for name in (KICK, KICK_COPY, SWITCH))
-    y_kick = y_stage + stage[1] + RING_GAP
-    x_kick = right - kick[0]
-    x_switch = min(x_kick, right - copy[0]) - RING_GAP - switch[0]
-    if x_switch < x0:
-        raise draw.DrawError(f"{SWITCH} does not fit beside {KICK} and {KICK_COPY}")
-    placed.update({
-        SINK: _place(cell, layout, names[SINK], x_sinks, y_kick - RING_GAP - sinks[1]),
-        KICK: _place(cell, layout, names[KICK], x_kick, y_kick),
-        KICK_COPY: _place(cell, layout, names[KICK_COPY], right - copy[0], y_kick + kick[1] + RING_GAP),
-        SWITCH: _place(cell, layout, names[SWITCH], x_switch, y_kick),
-    })
-    # the switch's ring is tied to the lower chain's alone, because a link level with the upper chain's source bridge
-    # would come within li.3 of it
-    for lower, upper in ((placed[STAGE], placed[KICK]), (placed[SINK], placed[KICK]), (placed[KICK], placed[KICK_COPY]),
-                         (placed[STAGE], placed[SWITCH]), (placed[SWITCH], placed[KICK])):
-        _link(cell, lower, upper)
-    return placed
-
-
 def build(layout, design):
     found = chains(design)
     diode, output = _load(found)
@@ -329,170 +377,247 @@ def build(layout, design):
     for chain in found.values():
         if chain.body != vss or chain.source != vss:
             raise draw.DrawError(f"{chain.name}: source and body must be on {vss}")
+    if stage.gate != output.drain:
+        raise draw.DrawError(f"{STAGE} must take its gate from {output.name}")
+    if GAP < DIFF_SPACE or ROW_GAP < POLY_SPACE:
+        raise draw.DrawError(f"{CELL}: cells {GAP} nm apart in a row and rows {ROW_GAP} nm apart come closer than "
+                             f"the kit's {DIFF_SPACE} and {POLY_SPACE} nm")
     if layout.cell(CELL) is not None:
         raise draw.DrawError(f"{CELL} is already in the layout")
-    unit = diode.entry(1)[0]
-    names = {name: entry[0] for name, entry in _entries(found).items()}
-    for name in (unit, *names.values()):
-        draw.mos(layout, name)
+    unit = mos(layout, diode.entry(1)[0])
+    cells = {name: mos(layout, entry[0]) for name, entry in _entries(found).items()}
     cell = layout.create_cell(CELL)
     pins = []
     net = Nets(cell)
 
-    quad = _quad(cell, layout, unit)
-    rows = _rows(cell, layout, names, quad)
-    second, sinks = rows[STAGE], rows[SINK]
+    # ring lines, the high-voltage implant around them on the block's left edge and on the pin band
+    edge = TAP // 2 + HVI_OVER_TAP
+    left_line, bottom_line = edge, draw.PIN_BAND + edge
+    x0 = left_line + TAP // 2 + TAP_SPACE
+    right = x0 + 4 * unit.diff.width() + 3 * GAP
 
-    # one hvi over every cell, so that the gaps between their own hvi leave no slots
-    extent = db.Box()
-    for instance in cell.each_inst():
-        extent += instance.bbox()
-    draw.box(cell, "hvi", extent.left, extent.bottom, extent.right, extent.top)
+    # kick chains along the pin edge, the lower one's drain at its right end and the upper one's at its left
+    rows = {}
+    y = bottom_line + TAP // 2
+    if KICK in cells:
+        kick = cells[KICK]
+        rows[KICK_COPY] = Placed(cell, kick, x0, y + _under(kick))
+        rows[KICK] = Placed(cell, kick, x0, rows[KICK_COPY].frame.top + ROW_GAP, MIRROR)
+        y = rows[KICK].frame.top + ROW_GAP
+    else:
+        y += max(_under(cells[STAGE]), _under(cells[SINK]))
 
-    # load: the source ends on a met3 bus
+    # the sinks on the left and the second stage on the right under the quad, the switch turned over the sinks
+    rows[SINK] = Placed(cell, cells[SINK], x0, y)
+    rows[STAGE] = Placed(cell, cells[STAGE], right - cells[STAGE].frame.width(), y)
+    if rows[STAGE].diff.left < rows[SINK].diff.right + GAP:
+        raise draw.DrawError(f"{STAGE} and {SINK} do not fit side by side under the quad")
+    if SWITCH in cells:
+        sinks, switch = rows[SINK], cells[SWITCH]
+        turned = TURN * switch.frame
+        lift = (TURN * switch.diff).bottom - turned.bottom
+        # the via on the switch's drain strip is wider than the strip and reaches below its diffusion
+        strip = min((TURN * box for box in switch.strips), key=lambda box: box.bottom)
+        reach = VIA_PAD // 2 - (strip.center().y - (TURN * switch.diff).bottom)
+        y = max(sinks.contacts.top + CONTACT_DIFF_SPACE, sinks.diff.top + DIFF_SPACE,
+                max(bar.top for bar in sinks.top) + draw.SPACE["met1"] + reach) - lift
+        rows[SWITCH] = Placed(cell, switch, x0 + SWITCH_X, y, TURN)
+
+    # the ring's crossbar, then the quad in two rows, with a second crossbar between them when the rows are too
+    # tall for the first crossbar and the ring's top to reach across
+    lines = [bottom_line, _over(rows.values()) + TAP // 2]
+    y = lines[-1] + TAP // 2 + _under(unit)
+    quad = {}
+    for row in range(2):
+        for column in range(4):
+            quad[column, row] = Placed(cell, unit, x0 + column * (unit.diff.width() + GAP), y)
+        y = quad[0, row].frame.top + ROW_GAP
+        if row == 0 and quad[0, 0].diff.top - lines[-1] > REACH:
+            lines.append(_over(quad[column, 0] for column in range(4)) + TAP // 2)
+            y = lines[-1] + TAP // 2 + _under(unit)
+    lines.append(_over(quad[column, 1] for column in range(4)) + TAP // 2)
+    placed = [*rows.values(), *quad.values()]
+    right_line = max(cell_placed.diff.right for cell_placed in placed) + TAP_SPACE + TAP // 2
+    _reach(placed, lines)
+
+    # one ring on VSS and one high-voltage implant; the implants of neighbouring cells merge
+    ring(cell, [left_line, right_line], lines, "psdm")
+    draw.box(cell, "hvi", left_line - edge, lines[0] - edge, right_line + edge, lines[-1] + edge)
+    for name, space in (("nsdm", IMPLANT_SPACE), ("npc", NPC_SPACE), ("hvntm", HVNTM_SPACE)):
+        fill(cell, name, space)
+
+    # dummies: both strips through the gate bars that face away from the channel, the outer strip on the ring
+    for (column, row), placed in quad.items():
+        if (column, row) in QUAD:
+            continue
+        _tie(cell, placed, placed.bottom if row == 0 else placed.top)
+        if column == 0:
+            _bridge(cell, placed.strip(0), left_line)
+        elif column == 3:
+            _bridge(cell, placed.strip(-1), right_line)
+
     role = {QUAD[position]: placed for position, placed in quad.items() if position in QUAD}
+    _load_wiring(cell, pins, net, found, role, rows)
+    _sink_wiring(cell, pins, net, found, role, [quad[0, row] for row in range(2)], rows, lines)
+    if KICK in rows:
+        _startup(cell, pins, net, found, rows, left_line, right_line, lines[1])
+    else:
+        net(sink.drain)
+        strip = rows[SINK].strip(0)
+        _stub(cell, pins, sink.drain, strip.center().x, strip.center().y)
+        _copy_drain(cell, pins, net, copy, rows[SINK], rows[SINK].strip(-1).center().x - draw.PIN_PITCH)
+    net.check()
+    return draw.Block(cell, sorted(pins, key=lambda pin: pin[1])).check()
+
+
+def _load_wiring(cell, pins, net, found, role, rows):
+    """The quad's gates on one plate between its rows, its inner nodes across the plate, and its outputs down to
+    their pins, the output's stub meeting the second stage's gate bars on its way."""
+    diode, output = _load(found)
     mnd1, mnd2 = role[diode.name, 0], role[diode.name, 1]
     mno1, mno2 = role[output.name, 0], role[output.name, 1]
-    y_inner = _along(mnd1.strips[0], 1 / 3)[1]
-    y_bus = _along(mnd1.strips[0], 2 / 3)[1]
-    net(vss)
-    for placed in (mnd1, mno1):
-        _bridge(cell, placed, placed.strips[0])
-        draw.via(cell, placed.strips[0].center().x, y_bus, "met1", "met3")
 
-    # diode-side inner node: a met2 jog across the corner
-    net(diode.devices[0]["pins"]["D"])
-    x_upper, y_upper = mnd1.strips[-1].center().x, mnd1.strips[-1].bottom + STRIP_END
-    x_lower, y_lower = mnd2.strips[0].center().x, mnd2.strips[0].top - STRIP_END
-    y_middle = (mnd2.frame.top + mnd1.frame.bottom) // 2
-    draw.via(cell, x_upper, y_upper, "met1", "met2")
-    draw.via(cell, x_lower, y_lower, "met1", "met2")
-    _path(cell, "met2", [(x_upper, y_upper), (x_upper, y_middle), (x_lower, y_middle), (x_lower, y_lower)])
-
-    # output-side inner node: crosses it on met3
-    net(output.devices[0]["pins"]["D"])
-    x_upper = mno1.strips[-1].center().x
-    x_lower, y_lower = _along(mno2.strips[0], 1 / 2)
-    draw.via(cell, x_upper, y_inner, "met1", "met3")
-    draw.via(cell, x_lower, y_lower, "met1", "met3")
-    _path(cell, "met3", [(x_upper, y_inner), (x_lower, y_inner), (x_lower, y_lower)])
-
-    # gates joined between the rows, and the diode strap
+    # gates: the facing bars of both rows on one plate, and the diode strap from MND's drain up to it
     net(diode.gate)
-    upper, lower = mno2.top[-1], mnd1.bottom[0]
-    draw.box(cell, "met1", upper.left, upper.bottom, mnd2.top[0].right, upper.top)
-    draw.box(cell, "met1", lower.left, lower.bottom, mno1.bottom[-1].right, lower.top)
-    x_gate = _snap((mno2.frame.right + mnd2.frame.left) / 2)
-    draw.wire(cell, "met1", x_gate, upper.center().y, x_gate, lower.center().y)
-    bar, strip = mnd2.top[-1], mnd2.strips[-1]
-    draw.box(cell, "met1", bar.right - 50, strip.top - 50, strip.right, bar.top)
+    lower, upper = mnd2.top + mno2.top, mno1.bottom + mnd1.bottom
+    plate = db.Box(min(bar.left for bar in lower + upper), min(bar.bottom for bar in lower),
+                   max(bar.right for bar in lower + upper), max(bar.top for bar in upper))
+    draw.box(cell, "met1", plate.left, plate.bottom, plate.right, plate.top)
+    strip = mnd2.strip(-1)
+    draw.box(cell, "met1", strip.left, strip.top - 50, strip.right, plate.bottom + 50)
 
-    # load outputs
-    y_exit = mno2.strips[-1].bottom + STRIP_END
-    x_output = mno2.strips[-1].center().x
-    for name, x in ((output.drain, x_output), (diode.drain, mnd2.strips[-1].center().x)):
-        net(name)
-        draw.via(cell, x, y_exit, "met1", "met2")
-        draw.pin(cell, pins, name, x, y_exit)
+    # inner nodes: the output side's across the plate's middle on met2, the diode side's on met3
+    for chain, metal in ((output, "met2"), (diode, "met3")):
+        first, second = role[chain.name, 0], role[chain.name, 1]
+        net(chain.devices[0]["pins"]["D"])
+        start, end = second.strip(0), first.strip(-1)
+        xa, ya = start.center().x, start.top - STRIP_END
+        xb, yb = end.center().x, end.bottom + STRIP_END
+        draw.via(cell, xa, ya, "met1", metal)
+        draw.via(cell, xb, yb, "met1", metal)
+        _path(cell, metal, [(xa, ya), (xa, plate.center().y), (xb, plate.center().y), (xb, yb)])
 
-    # second stage: gates from the load's output, drain at the block's left edge
-    if stage.gate != output.drain:
-        raise draw.DrawError(f"{STAGE} must take its gate from {output.name}")
-    net(stage.gate)
-    _join(cell, second.bottom)
-    x_stage, y_stage = _on_bar(second.bottom, second.bottom[-1].right - 2 * STRIP_END)
-    if x_stage > x_output - draw.PIN_PITCH:
-        raise draw.DrawError(f"{STAGE} reaches past the output strip of the load")
-    draw.via(cell, x_stage, y_stage, "met1", "met2")
-    _path(cell, "met2", [(x_output, y_exit), (x_stage, y_exit), (x_stage, y_stage)])
-    net(stage.drain)
-    x, y = second.strips[0].center().x, second.strips[0].bottom + STRIP_END
-    draw.via(cell, x, y, "met1", "met2")
-    draw.pin(cell, pins, stage.drain, x, y)
-
-    # ground: the stage's source and the sinks' shared middle strip reach the bus on met3
-    net(vss)
-    _bridge(cell, second, second.strips[-1])
-    x_sink, y_sink = sinks.strips[1].center().x, sinks.strips[1].center().y
-    x_source = second.strips[-1].center().x
-    draw.via(cell, x_source, min(y_sink, second.strips[-1].top - STRIP_END), "met1", "met3")
-    draw.via(cell, x_sink, y_sink, "met1", "met3")
-    _path(cell, "met3", [(x_source, y_bus), (x_source, y_sink), (x_sink, y_sink)])
-    x_ground = _snap((quad[0, 0].frame.left + quad[0, 0].frame.right) / 2)
-    draw.via(cell, x_ground, y_bus, "met2", "met3")
-    _path(cell, "met3", [(x_ground, y_bus), (max(x_source, mno1.strips[0].center().x), y_bus)])
-    draw.pin(cell, pins, vss, x_ground, y_bus)
-
-    # sinks: each drain pin straight below its outer strip, the copy's on the left, and the gate pin from the
-    # joined bars
-    for chain, strip in ((sink, sinks.strips[-1]), (copy, sinks.strips[0])):
+    # outputs: each pin straight below its drain; the output's stub meets the second stage's gate bars on its way
+    stage = rows[STAGE]
+    for chain, placed in ((diode, mnd2), (output, mno2)):
         net(chain.drain)
-        x, y = strip.center().x, strip.top - STRIP_END
-        draw.via(cell, x, y, "met1", "met2")
-        draw.pin(cell, pins, chain.drain, x, y)
+        strip = placed.strip(-1)
+        _stub(cell, pins, chain.drain, strip.center().x, strip.bottom + STRIP_END)
+    net(output.drain)
+    bar = _join(cell, stage.top)
+    x = mno2.strip(-1).center().x
+    if not stage.top[0].left <= x <= stage.top[-1].right or any(
+            abs(x - stage.strip(index).center().x) < draw.MIN_PAD["met1"] + draw.SPACE["met1"]
+            for index in range(len(stage.mos.strips))):
+        raise draw.DrawError(f"the stub of {output.drain} at x = {x} nm finds no room on the gate bars of {STAGE}")
+    draw.via(cell, x, bar.y, "met1", "met2")
+
+
+def _sink_wiring(cell, pins, net, found, role, dummies, rows, lines):
+    """VSS up one stub through the sinks' shared source and the left dummies' inner strips to the quad's source
+    bus, with the second stage's source on met3; the second stage's drain and the sinks' gates down to their
+    pins."""
+    diode, _ = _load(found)
+    stage, sink = found[STAGE], found[SINK]
+    sinks, second = rows[SINK], rows[STAGE]
+    sources = [placed.strip(0) for (_, index), placed in role.items() if index == 0]
+    vss = diode.body
+
+    net(vss)
+    x = sinks.strip(1).center().x
+    column = [placed.strip(-1) for placed in dummies]
+    if any(strip.center().x != x for strip in column):
+        raise draw.DrawError(f"the shared source of {SINK} does not stand under the quad's dummy strips")
+    y_bus = sources[0].center().y
+    for y in lines[:2]:
+        draw.via(cell, x, y, "li", "met2")
+    for strip in [sinks.strip(1)] + column:
+        draw.via(cell, x, strip.center().y, "met1", "met2")
+    draw.via(cell, x, y_bus, "met2", "met3")
+    draw.pin(cell, pins, vss, x, y_bus)
+    for strip in sources:
+        draw.via(cell, strip.center().x, y_bus, "met1", "met3")
+    draw.wire(cell, "met3", x, y_bus, max(strip.center().x for strip in sources), y_bus, draw.MIN_PAD["met3"])
+    source = second.strip(0)
+    if not source.bottom + STRIP_END <= GROUND_Y <= source.top - STRIP_END:
+        raise draw.DrawError(f"the source of {STAGE} does not reach the met3 over the routing band")
+    draw.via(cell, x, GROUND_Y, "met2", "met3")
+    draw.via(cell, source.center().x, GROUND_Y, "met1", "met3")
+    draw.wire(cell, "met3", x, GROUND_Y, source.center().x, GROUND_Y)
+
+    # second stage's drain
+    net(stage.drain)
+    strip = second.strip(-1)
+    _stub(cell, pins, stage.drain, strip.center().x, strip.center().y)
+
+    # sinks' gates, joined under the sinks, their pin in the middle of the second finger
     net(sink.gate)
-    gate = _join(cell, sinks.bottom)
-    draw.via(cell, gate.x, gate.y, "met1", "met2")
-    draw.pin(cell, pins, sink.gate, gate.x, gate.y)
-
-    if KICK in rows:
-        _startup(cell, pins, net, found, rows)
-    net.check()
-    return draw.Block(cell, pins).check()
+    _join(cell, sinks.bottom)
+    _stub(cell, pins, sink.gate, sinks.bottom[-1].center().x, sinks.bottom[-1].center().y)
 
 
-def _startup(cell, pins, net, found, rows):
-    """The kick chains over the sinks, each drain on its sink's drain, and the switch beside them driving both
-    chains' gates."""
+def _copy_drain(cell, pins, net, copy, sinks, x):
+    """The copy's drain on a stub at x, because the diode output's stub stands too near the sinks' right strip. A
+    stub over the sinks crosses to the strip on met1 over their gates, any other on met3 just above the band."""
+    net(copy.drain)
+    strip = sinks.strip(-1)
+    target = strip.center().x
+    if sinks.diff.left < x < target:
+        y = strip.center().y
+        draw.wire(cell, "met1", x, y, target, y)
+        _stub(cell, pins, copy.drain, x, y)
+        return
+    if not strip.bottom + STRIP_END <= COPY_Y <= strip.top - STRIP_END:
+        raise draw.DrawError(f"the drain of {SINK_COPY} does not reach the met3 over the routing band")
+    draw.via(cell, x, COPY_Y, "met2", "met3")
+    draw.wire(cell, "met3", x, COPY_Y, target, COPY_Y)
+    draw.via(cell, target, COPY_Y, "met1", "met3")
+    draw.pin(cell, pins, copy.drain, x, COPY_Y)
+
+
+def _startup(cell, pins, net, found, rows, left_line, right_line, middle_line):
+    """The kick chains' gates on one plate between them, each chain's drain up its own stub to the sinks' strip
+    of that net, and the switch over the sinks, its drain on the plate's stub and its gate on a stub of its own."""
     sink, copy, switch, kick, kick_copy = (found[name] for name in (SINK, SINK_COPY, SWITCH, KICK, KICK_COPY))
-    sinks, lower, upper, off = (rows[name] for name in (SINK, KICK, KICK_COPY, SWITCH))
+    sinks, upper, lower, off = (rows[name] for name in (SINK, KICK, KICK_COPY, SWITCH))
     if sink.drain != kick.drain or copy.drain != kick_copy.drain:
         raise draw.DrawError(f"{KICK} and {KICK_COPY} must end on the drains of {SINK} and {SINK_COPY}")
     if kick.gate != kick_copy.gate or switch.drain != kick.gate:
         raise draw.DrawError(f"{KICK} and {KICK_COPY} must take their gates from {SWITCH}'s drain")
+    if upper.strip(-1).center().x != sinks.strip(0).center().x:
+        raise draw.DrawError(f"the drain of {KICK} does not stand under the drain of {SINK}")
 
-    # chains: source ends on their rings, gates on one bar each
-    for chain in (lower, upper):
-        _bridge(cell, chain, chain.strips[0])
+    # sources on the ring, each at its chain's own end
+    net(kick.source)
+    _bridge(cell, lower.strip(0), left_line)
+    _bridge(cell, upper.strip(0), right_line)
+
+    # gates: the facing bars of both chains on one plate
     net(kick.gate)
-    for chain in (lower, upper):
-        _join(cell, chain.bottom)
+    bars = lower.top + upper.bottom
+    plate = db.Box(min(bar.left for bar in bars), min(bar.bottom for bar in lower.top),
+                   max(bar.right for bar in bars), max(bar.top for bar in upper.bottom))
+    draw.box(cell, "met1", plate.left, plate.bottom, plate.right, plate.top)
 
-    # lower chain's drain straight above the master sink's
+    # the master sink's drain and its kick chain's on one stub
     net(sink.drain)
-    x, y = sinks.strips[-1].center().x, sinks.strips[-1].top - STRIP_END
-    top = _along(lower.strips[-1], 1 / 2)
-    if top[0] != x:
-        raise draw.DrawError(f"{SINK} and {KICK} end on different strips")
-    draw.via(cell, *top, "met1", "met2")
-    draw.wire(cell, "met2", x, y, *top)
+    strip = sinks.strip(0)
+    draw.via(cell, strip.center().x, upper.strip(-1).center().y, "met1", "met2")
+    _stub(cell, pins, sink.drain, strip.center().x, strip.center().y)
 
-    # upper chain's drain jogs left over its own gates and comes down to the copy's drain
-    net(copy.drain)
-    x_end, y_end = _along(upper.strips[-1], 1 / 2)
-    x, y = sinks.strips[0].center().x, sinks.strips[0].top - STRIP_END
-    draw.via(cell, x_end, y_end, "met1", "met2")
-    _path(cell, "met2", [(x_end, y_end), (x, y_end), (x, y)])
+    # the copy's kick chain ends at the block's right, where the copy's stub rises
+    strip = lower.strip(-1)
+    _copy_drain(cell, pins, net, copy, sinks, strip.center().x)
+    draw.via(cell, strip.center().x, strip.center().y, "met1", "met2")
 
-    # switch: drain across to both chains' gates, gate pin jogged clear of the drain's
-    _bridge(cell, off, off.strips[0])
+    # the switch: source up to the crossbar, drain on the plate's stub, gate on its left bar
+    net(switch.source)
+    source = off.strip(0)
+    draw.wire(cell, "li", source.center().x, source.center().y, source.center().x, middle_line, LI_WIDTH)
     net(switch.drain)
-    strip = off.strips[-1]
-    bars = [_on_bar(chain.bottom, _snap(max(lower.bottom[0].left, upper.bottom[0].left) + STRIP_END))
-            for chain in (lower, upper)]
-    x_drain = strip.center().x
-    y_drain = min(max(bars[-1][1], strip.bottom + STRIP_END), strip.top - STRIP_END)
-    x_bar = bars[0][0]
-    heights = [y for _, y in bars] + [y_drain]
-    draw.via(cell, x_drain, y_drain, "met1", "met2")
-    for bar in bars:
-        draw.via(cell, *bar, "met1", "met2")
-    draw.wire(cell, "met2", x_drain, y_drain, x_bar, y_drain)
-    draw.wire(cell, "met2", x_bar, min(heights), x_bar, max(heights))
-    draw.pin(cell, pins, switch.drain, x_drain, y_drain)
+    drain = off.strip(-1)
+    draw.via(cell, drain.center().x, plate.center().y, "met1", "met2")
+    _stub(cell, pins, switch.drain, drain.center().x, drain.center().y)
     net(switch.gate)
-    gate = _join(cell, off.bottom)
-    x_reference = off.frame.left - draw.PIN_PITCH
-    draw.via(cell, gate.x, gate.y, "met1", "met2")
-    draw.wire(cell, "met2", gate.x, gate.y, x_reference, gate.y)
-    draw.pin(cell, pins, switch.gate, x_reference, gate.y)
+    bar = min(off.bottom + off.top, key=lambda bar: bar.left)
+    _stub(cell, pins, switch.gate, bar.center().x, bar.center().y)

@@ -1,4 +1,9 @@
-"""og_core_pair: the error amplifier's input pair as a common-centroid quad with dummies at its ends."""
+"""og_core_pair: the error amplifier's input pair as a common-centroid quad, B A over A B, with a dummy at each end of
+both rows that shares the outer source strip of its half. All eight cells stand in one n-well on the common source
+inside one guard ring, whose crossbar between the rows keeps every diffusion within the kit's latch-up reach of a
+tap."""
+
+import dataclasses
 
 import klayout.db as db
 
@@ -10,23 +15,41 @@ HALVES = 2
 MIN_FINGER = area.MOS_MIN_W
 FINGER_LIMIT = area.FINGER_LIMIT
 
-# only the pin stubs may enter the band above the pin edge
-BAND = 1500
-PIN_Y = BAND + 500
+# kit rules that set the quad's spacing, in nm
+DIFF_SPACE = 300
+TAP_SPACE = 270
+CONTACT_SPACE = 190
+WELL_OVER_TAP = 330
+IMPLANT_SPACE = 380
 
-# between the rows' ring centre lines, which leaves 380 nm between their nsdm rings while their wells still overlap
-ROW_GAP = 920
+# between the diffusions of the two halves of a row
+GAP = DIFF_SPACE
+
+# the guard ring's tap, li and nsdm are centred on its line, with contacts along it
+TAP = 290
+TAP_LI = 170
+TAP_IMPLANT = 540
+CONTACT = 170
+CONTACT_PITCH = 340
+
+PIN_Y = draw.ROUTE_BAND + draw.MIN_PAD["met3"] // 2
+# the vias on the lower row's lowest met2 track keep this far above the pins' vias
+PIN_CLEAR = max(draw.MIN_PAD[metal] + draw.SPACE[metal] for metal in ("met2", "met3"))
+# no diffusion lies farther than this from the line of a tap bar (LU.3)
+REACH = 15000
 
 # drain tracks above and below the source track in each row
 TRACK_PITCH = 1000
-
-# gate tracks in the channel between the rows, either side of its centre
-CHANNEL_OFFSET = 300
 
 # trunk offsets from the quad's centre
 DRAIN_TRUNK = 1500
 GATE_UPPER = 3000
 GATE_LOWER = 4500
+# the gate tracks run this far below the lower row's gate bars, one pitch apart
+GATE_DROP = 1500
+GATE_PITCH = 1000
+# a met3 leg that ends on a via runs on past it, so that the via's pad adds the same area on every leg
+OVERRUN = (draw.MIN_PAD["met3"] - draw.WIDTH["met3"]) // 2
 
 
 def pair(design):
@@ -60,134 +83,238 @@ def fold(w):
 def devices(design):
     first, _ = pair(design)
     fingers, finger = fold(first["w"])
-    half = draw.device(first["kind"], w=finger, l=first["l"], nf=fingers, guard=1)
-    dummy = draw.device(first["kind"], w=finger, l=first["l"], nf=1, guard=1)
+    half = draw.device(first["kind"], w=finger, l=first["l"], nf=fingers, guard=0)
+    dummy = draw.device(first["kind"], w=finger, l=first["l"], nf=1, guard=0)
     return [half, dummy]
 
 
-def _frame(mos):
-    """(left, bottom, width, height) of the centre line of a cell's guard ring."""
-    outer, inner = mos.ring
-    left, bottom = (outer.left + inner.left) // 2, (outer.bottom + inner.bottom) // 2
-    return left, bottom, (outer.right + inner.right) // 2 - left, (outer.top + inner.top) // 2 - bottom
+# device cells without their own rings
+
+def _region(cell, name):
+    index = cell.layout().find_layer(*draw.LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+@dataclasses.dataclass
+class Mos:
+    """A MOS cell drawn without a guard ring: its diffusion, the extent of its poly contacts, its source and drain
+    strips left to right and one gate bar per finger above and below the diffusion."""
+
+    cell: db.Cell
+    diff: db.Box
+    contacts: db.Box
+    strips: list
+    top: list
+    bottom: list
+
+
+def mos(layout, name):
+    cell = layout.cell(name)
+    if cell is None:
+        raise draw.DrawError(f"no device cell {name}")
+    if not _region(cell, "tap").is_empty():
+        raise draw.DrawError(f"{name}: holds a guard ring of its own")
+    diffusion = list(_region(cell, "diff").merged().each())
+    if len(diffusion) != 1:
+        raise draw.DrawError(f"{name}: {len(diffusion)} diffusions, expected one")
+    active = diffusion[0].bbox()
+    contacts = (_region(cell, "licon") - _region(cell, "diff")).bbox()
+    metal = [polygon.bbox() for polygon in _region(cell, "met1").merged().each()]
+    strips = sorted((b for b in metal if b.height() > b.width() and active.bottom <= b.center().y <= active.top),
+                    key=lambda b: b.left)
+    top = sorted((b for b in metal if b.width() >= b.height() and b.bottom >= active.top), key=lambda b: b.left)
+    bottom = sorted((b for b in metal if b.width() >= b.height() and b.top <= active.bottom), key=lambda b: b.left)
+    if not top or len(strips) != len(top) + 1 or len(top) != len(bottom) or contacts.empty():
+        raise draw.DrawError(f"{name}: {len(strips)} strips, {len(top)} top and {len(bottom)} bottom gate bars")
+    return Mos(cell, active, contacts, strips, top, bottom)
 
 
 class _Placed:
-    """A device cell placed in the block, drawing in its own coordinates."""
+    """A device cell placed in the block, its diffusion's lower left corner at (x, y) after any flip."""
 
-    def __init__(self, block, mos, trans):
-        self.block, self.mos, self.trans = block, mos, trans
-        block.insert(db.CellInstArray(mos.cell.cell_index(), trans))
+    def __init__(self, block, mos, x, y, flip_x=False, flip_y=False):
+        self.block, self.mos = block, mos
+        rotation, mirror = (2, not flip_y) if flip_x else (0, flip_y)
+        moved = db.Trans(rotation, mirror, 0, 0) * mos.diff
+        self.trans = db.Trans(rotation, mirror, x - moved.left, y - moved.bottom)
+        block.insert(db.CellInstArray(mos.cell.cell_index(), self.trans))
 
-    def point(self, x, y):
-        placed = self.trans * db.Point(x, y)
-        return draw.um(placed.x / 1000), draw.um(placed.y / 1000)
+    @property
+    def diff(self):
+        return self.trans * self.mos.diff
 
-    def box(self, layer, shape):
+    def strip(self, index):
+        return self.trans * self.mos.strips[index]
+
+    def bars(self, which):
+        return [self.trans * bar for bar in getattr(self.mos, which)]
+
+    def box(self, name, shape):
         placed = self.trans * shape
-        draw.box(self.block, layer, placed.left, placed.bottom, placed.right, placed.top)
+        draw.box(self.block, name, placed.left, placed.bottom, placed.right, placed.top)
 
-    def strip_x(self, index):
-        return self.point(self.mos.strips[index].center().x, 0)[0]
 
-    def track_y(self, local):
-        return self.point(0, local)[1]
+def _margins(mos):
+    """(below, above) the diffusion: the least distance from it to the edge of a tap, past the poly contacts."""
+    return (max(TAP_SPACE, CONTACT_SPACE + mos.diff.bottom - mos.contacts.bottom),
+            max(TAP_SPACE, CONTACT_SPACE + mos.contacts.top - mos.diff.top))
+
+
+def ring(cell, xs, ys, implant):
+    """Tap bars along the lines x in xs and y in ys, each from the first line across to the last, with their li,
+    contacts and implant; no contact sits where two bars cross."""
+    half, li, cut = TAP // 2, TAP_LI // 2, CONTACT // 2
+    for bar in [db.Box(xs[0], y, xs[-1], y) for y in ys] + [db.Box(x, ys[0], x, ys[-1]) for x in xs]:
+        for name, width in (("tap", half), ("li", li), (implant, TAP_IMPLANT // 2)):
+            draw.box(cell, name, bar.left - width, bar.bottom - width, bar.right + width, bar.top + width)
+    for y in ys:
+        for x in range(xs[0] + CONTACT_PITCH, xs[-1] - CONTACT_PITCH + 1, CONTACT_PITCH):
+            draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
+    for x in xs:
+        for low, high in zip(ys, ys[1:]):
+            for y in range(low + CONTACT_PITCH, high - CONTACT_PITCH + 1, CONTACT_PITCH):
+                draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
+
+
+def fill(cell, name, space):
+    """The gaps narrower than space between the cells' own shapes on a layer, filled."""
+    index = cell.layout().layer(*draw.LAYERS[name])
+    drawn = db.Region(cell.begin_shapes_rec(index)).merged()
+    closed = drawn.sized(space // 2).sized(-(space // 2))
+    cell.shapes(index).insert(closed - drawn)
+
+
+def _reach(cells, lines):
+    """Refuses a cell whose diffusion reaches farther than REACH from every tap line."""
+    for placed in cells:
+        low, high = placed.diff.bottom, placed.diff.top
+        points = [low, high] + [(a + b) // 2 for a, b in zip(lines, lines[1:]) if low < (a + b) // 2 < high]
+        if any(min(abs(y - line) for line in lines) > REACH for y in points):
+            raise draw.DrawError(f"{placed.mos.cell.name}: its diffusion lies beyond {REACH} nm of the ring's taps")
+
+
+def _row(cell, half, dummy, y, flip_y, left):
+    """A dummy, a half, a gap, a mirrored half and a mirrored dummy; each dummy shares its inner strip with the
+    half beside it."""
+    first = _Placed(cell, dummy, left, y, flip_y=flip_y)
+    x = first.strip(-1).center().x - (half.strips[0].center().x - half.diff.left)
+    second = _Placed(cell, half, x, y, flip_y=flip_y)
+    third = _Placed(cell, half, second.diff.right + GAP, y, flip_x=True, flip_y=flip_y)
+    x = third.strip(0).center().x - (dummy.diff.right - dummy.strips[-1].center().x)
+    fourth = _Placed(cell, dummy, x, y, flip_x=True, flip_y=flip_y)
+    return [first, second, third, fourth]
 
 
 def build(layout, design):
     first, second = pair(design)
+    if GAP < DIFF_SPACE:
+        raise draw.DrawError(f"{CELL}: its halves stand {GAP} nm apart, closer than the kit's {DIFF_SPACE} nm")
     half_name, dummy_name = (name for name, _, _ in devices(design))
-    half, dummy = draw.mos(layout, half_name), draw.mos(layout, dummy_name)
+    half, dummy = mos(layout, half_name), mos(layout, dummy_name)
+    if dummy.diff.height() != half.diff.height():
+        raise draw.DrawError(f"{dummy_name} is {dummy.diff.height()} nm wide, {half_name} {half.diff.height()} nm")
+    if layout.cell(CELL) is not None:
+        raise draw.DrawError(f"the layout already holds a cell {CELL}")
     tail = first["pins"]["S"]
     gate = {first["name"]: first["pins"]["G"], second["name"]: second["pins"]["G"]}
     drain = {first["name"]: first["pins"]["D"], second["name"]: second["pins"]["D"]}
-
-    _, _, half_width, height = _frame(half)
-    _, _, dummy_width, dummy_height = _frame(dummy)
-    if dummy_height != height:
-        raise draw.DrawError(f"{dummy_name} is {dummy_height} nm tall, {half_name} {height} nm")
-    reach = GATE_LOWER + draw.MIN_PAD["met1"] // 2
-    if min(half.top[-1].right - _frame(half)[0], half_width + _frame(half)[0] - half.top[0].left) < reach:
-        raise draw.DrawError(f"{half_name}: its gate bars do not reach the gate legs {reach} nm from the quad's centre")
-    if layout.cell(CELL) is not None:
-        raise draw.DrawError(f"the layout already holds a cell {CELL}")
     cell = layout.create_cell(CELL)
 
-    # rows of A B over B A between dummies, the upper one mirrored to face the channel
-    margin = max(_frame(mos)[0] - mos.cell.bbox().left for mos in (half, dummy))
-    base = BAND + max(_frame(mos)[1] - mos.cell.bbox().bottom for mos in (half, dummy))
-    upper = base + 2 * height + ROW_GAP
-    columns = [margin, margin + dummy_width, margin + dummy_width + half_width,
-               margin + dummy_width + 2 * half_width, margin + 2 * dummy_width + 2 * half_width]
-    centre = columns[2]
-    rows = []
-    for y, mirror, order in ((base, False, (second, first)), (upper, True, (first, second))):
-        placed = []
-        for x, mos, device in zip(columns, (dummy, half, half, dummy), (None, *order, None)):
-            left, bottom, _, _ = _frame(mos)
-            shift = y + bottom if mirror else y - bottom
-            placed.append((_Placed(cell, mos, db.Trans(0, mirror, x - left, shift)), device))
-        rows.append(placed)
+    # ring lines, the n-well around them on the block's left edge and at least on the pin band; the lower row
+    # stands high enough for its lowest track to clear the pins' vias
+    edge = TAP // 2 + WELL_OVER_TAP
+    below, above = (max(pair) for pair in zip(_margins(half), _margins(dummy)))
+    rise = half.strips[0].center().y - half.diff.bottom - TRACK_PITCH
+    floor = max(draw.PIN_BAND + edge + TAP // 2 + below, PIN_Y + PIN_CLEAR - rise)
+    left_line, bottom_line = edge, floor - below - TAP // 2
+    left = left_line + TAP // 2 + TAP_SPACE
 
-    middle = (half.strips[0].bottom + half.strips[0].top) // 2 // 5 * 5
-    pins = []
+    # B A over A B: the lower row's halves face up, the upper row is turned over to face the channel
+    lower = _row(cell, half, dummy, bottom_line + TAP // 2 + below, False, left)
+    middle_line = lower[0].diff.top + above + TAP // 2
+    upper = _row(cell, half, dummy, middle_line + TAP // 2 + above, True, left)
+    top_line = upper[0].diff.top + below + TAP // 2
+    right_line = lower[-1].diff.right + TAP_SPACE + TAP // 2
+    rows = [list(zip(lower, (None, first, second, None))), list(zip(upper, (None, second, first, None)))]
+    centre = (lower[1].diff.right + lower[2].diff.left) // 2
+    lines = [bottom_line, middle_line, top_line]
+    _reach(lower + upper, lines)
 
-    # sources, drains and rings of each row on met2 tracks
+    # one n-well on the common source, one ring with a crossbar between the rows, and the psdm of each row in one
+    ring(cell, [left_line, right_line], lines, "nsdm")
+    fill(cell, "psdm", IMPLANT_SPACE)
+    for name in ("nwell", "hvi"):
+        draw.box(cell, name, left_line - edge, bottom_line - edge, right_line + edge, top_line + edge)
+
+    # sources, drains and the ring of each row on met2 tracks; the left half's drain track runs below the source
+    # track and the right half's above it
     tracks = []
     for row in rows:
-        left_device, right_device = row[1][1], row[2][1]
-        source_y = row[0][0].track_y(middle)
-        found = {tail: source_y,
-                 drain[left_device["name"]]: row[1][0].track_y(middle - TRACK_PITCH),
-                 drain[right_device["name"]]: row[2][0].track_y(middle + TRACK_PITCH)}
+        (_, left_device), (_, right_device) = row[1], row[2]
+        middle = row[1][0].strip(0).center().y
+        found = {tail: middle, drain[left_device["name"]]: middle - TRACK_PITCH,
+                 drain[right_device["name"]]: middle + TRACK_PITCH}
         tracks.append(found)
-        draw.wire(cell, "met2", columns[0], source_y, columns[-1], source_y)
-        for device in (left_device, right_device):
-            y = found[drain[device["name"]]]
-            draw.wire(cell, "met2", columns[1], y, columns[3], y)
+        draw.wire(cell, "met2", left_line, middle, right_line, middle)
+        for x in (left_line, right_line):
+            draw.via(cell, x, middle, "li", "met2")
+        trunk = {drain[first["name"]]: centre - DRAIN_TRUNK, drain[second["name"]]: centre + DRAIN_TRUNK}
+        vias = set()
         for placed, device in row:
             for index in range(len(placed.mos.strips)):
                 net = tail if device is None or index % 2 == 0 else drain[device["name"]]
-                draw.via(cell, placed.strip_x(index), found[net], "met1", "met2")
-        for x in columns:
-            draw.via(cell, x, source_y, "li", "met3" if x == centre else "met2")
+                vias.add((placed.strip(index).center().x, found[net]))
+        for device in (left_device, right_device):
+            net = drain[device["name"]]
+            xs = [x for x, y in vias if y == found[net]] + [trunk[net]]
+            draw.wire(cell, "met2", min(xs), found[net], max(xs), found[net])
+        for x, y in sorted(vias):
+            draw.via(cell, x, y, "met1", "met2")
 
-    # gates strapped along their bars on the channel side, dummy gates tied to their first strip
+    # gates strapped along their bars on the channel side, dummy gates tied to their outer strip
     bar_y = []
     for row in rows:
         for placed, device in row:
-            mos = placed.mos
+            own = placed.mos
             if device is None:
-                strip, bar = mos.strips[0], mos.bottom[0]
+                strip, bar = own.strips[0], own.bottom[0]
                 placed.box("met1", db.Box(strip.left, bar.bottom, bar.left + bar.height(), strip.bottom + bar.height()))
                 continue
-            placed.box("met1", db.Box(mos.top[0].left, mos.top[0].bottom, mos.top[-1].right, mos.top[-1].top))
-        bar_y.append(row[1][0].track_y(half.top[0].center().y))
+            placed.box("met1", db.Box(own.top[0].left, own.top[0].bottom, own.top[-1].right, own.top[-1].top))
+        bar_y.append(row[1][0].bars("top")[0].center().y)
 
-    # the gates cross in the channel, each on its own track from its upper half down through its lower half
-    channel = (bar_y[0] + bar_y[1]) // 2 // 5 * 5
-    for device, sign, track in ((first, -1, channel + CHANNEL_OFFSET), (second, 1, channel - CHANNEL_OFFSET)):
+    # each gate crosses below the channel on its own met2 track, from its upper half's bar down through its lower
+    # half's bar to its pin; both upper legs reach past the lower track, so both gates carry the same met3
+    low = bar_y[0] - GATE_DROP - GATE_PITCH
+    if low - PIN_CLEAR < max(tracks[0].values()):
+        raise draw.DrawError(f"{half_name} is too narrow for the gate tracks above its drain tracks")
+    for device, sign, track in ((first, 1, low + GATE_PITCH), (second, -1, low)):
         start, end = centre + sign * GATE_UPPER, centre - sign * GATE_LOWER
+        for x, placed in ((start, rows[1][2 if sign > 0 else 1][0]), (end, rows[0][1 if sign > 0 else 2][0])):
+            if not any(bar.left + draw.MIN_PAD["met1"] <= x <= bar.right - draw.MIN_PAD["met1"]
+                       for bar in placed.bars("top")):
+                raise draw.DrawError(f"{CELL}: no gate bar of {device['name']} under its gate leg at x = {x} nm")
         draw.via(cell, start, bar_y[1], "met1", "met3")
-        draw.wire(cell, "met3", start, bar_y[1], start, track)
+        draw.wire(cell, "met3", start, bar_y[1], start, low - OVERRUN)
         draw.via(cell, start, track, "met2", "met3")
         draw.wire(cell, "met2", start, track, end, track)
         draw.via(cell, end, track, "met2", "met3")
-        draw.wire(cell, "met3", end, track, end, PIN_Y)
         draw.via(cell, end, bar_y[0], "met1", "met3")
+        draw.wire(cell, "met3", end, bar_y[0], end, PIN_Y)
         draw.via(cell, end, PIN_Y, "met2", "met3")
-        draw.pin(cell, pins, gate[device["name"]], end, PIN_Y)
 
-    # trunks down to the pins
-    # both drain trunks end at the higher drain track to give the two drains the same met3
+    pins = []
+    for device, sign in ((first, 1), (second, -1)):
+        draw.pin(cell, pins, gate[device["name"]], centre - sign * GATE_LOWER, PIN_Y)
+
+    # trunks down to the pins; both drain trunks end at the highest drain track, so both drains carry the same met3
     drains = (drain[first["name"]], drain[second["name"]])
-    drain_top = max(found[net] for found in tracks for net in drains) + (draw.MIN_PAD["met3"] - draw.WIDTH["met3"]) // 2
+    drain_top = max(found[net] for found in tracks for net in drains) + OVERRUN
     for net, x in ((drains[0], centre - DRAIN_TRUNK), (tail, centre), (drains[1], centre + DRAIN_TRUNK)):
         ys = [found[net] for found in tracks]
         draw.wire(cell, "met3", x, PIN_Y, x, max(ys) if net == tail else drain_top)
-        if net != tail:
-            for y in ys:
-                draw.via(cell, x, y, "met2", "met3")
+        for y in ys:
+            draw.via(cell, x, y, "met2", "met3")
         draw.via(cell, x, PIN_Y, "met2", "met3")
         draw.pin(cell, pins, net, x, PIN_Y)
 
