@@ -12,8 +12,8 @@ after extraction.
 
 Cases 1 to 8 come from the first reading, 9 to 12 from the second, 13 and 14 from the landing of
 og_pnp8, 15 to 17 from the reading of the changed plan, 18 to 21 from the simulations of
-og_core's schematic, 22 from drawing its device cells, 23 from its layout, and 24 to 28 from the
-review of the plan after og_core was laid out (its cases 18 to 22). Cases 9 to 12 were raised from the plan alone and have not been simulated here.
+og_core's schematic, 22 from drawing its device cells, 23 from its layout, 24 to 28 from the
+review of the plan after og_core was laid out (its cases 18 to 22), and 29 from the dense floorplan. Cases 9 to 12 were raised from the plan alone and have not been simulated here.
 The failing figures of cases 19 to 21 come from runs of earlier versions of og_core during its
 sizing, whose decks are not kept; the figures after each fix come from the og_core landing's signoff
 run. The figures after the fixes of cases 24 to 28 come from the signoff run of the landing that
@@ -224,7 +224,11 @@ brought in the current ratio p and the cascode bias (the p landing).
        via resistances, not extracted.
      - The op bench on the "rc" netlist at tt, run once outside CI with signoff sim on a copy of the
        configuration: VREF 1.23543 V against 1.23536 V with "c", IBIAS ratio 1.0885 against 1.0918,
-       sigma 3.83 mV in both.
+       sigma 3.83 mV in both. Tried again on the dense og_core, with one signoff sim of core_drift at tt
+       on a copy of the configuration: 6,622 wire resistors, 1,932 of them over 1 MΩ and up to
+       7.2e14 Ω, most between pieces of VSS. The 41 drift runs took 3 min 17 s on 8 cores (about 28 s of
+       processor time each), which would fit CI, but the netlist settles at VREF 0.945 V and drifts
+       1235 ppm/K at tt against 1.234 V and 21.8 ppm/K with "c", so og_core keeps "c".
 
    * - 24
      - res_generic_nd and res_high_po segments do not track over the corners. At 27 °C their ratio
@@ -287,7 +291,18 @@ brought in the current ratio p and the cascode bias (the p landing).
      - moderate
      - CC goes only over blocks whose pins lie outside the plate, a net that must cross it runs on
        met5, and the area model counts the keep-out.
-     - Not built yet. The dense floorplan and its area model stand in og_vref:spec:area.
+     - The dense landing lays CC, a 3 × 2 array of 27.39 × 27.40 µm plates, over R1 and R2 in
+       og_core_res, which draws nothing on via2 and above, and takes its terminals to the tracks on
+       met4. The layout tests refuse a plate over a pin and a plate over met3 of the block beneath, and
+       sign-off's DRC and LVS pass on og_core.
+   * - 29
+     - With every block's pin stubs filling its routing band, two rows that meet edge to edge join the
+       stubs of different nets that stand at one x: sign-off's LVS found o1 shorted to e2 and VREF to s
+       on the first dense og_core.
+     - moderate
+     - The tracks run in a channel between the rows again, so that each row's stubs end at its own
+       edge; the routing bands stay, for tracks over the blocks once the stubs are carried up on met4.
+     - Sign-off's LVS on og_core.
 
 σ(ΔVBE) of the arrays
 ---------------------

@@ -33,7 +33,7 @@ BARE_RES = {0.35: (1.27, 0.83), 0.69: (1.09, 1.17), 1.41: (1.81, 1.89)}
 BARE_RES_Y = 4.56
 # shared rings, tap stripes, the blocks' routing bands, the gaps between blocks and the tracks, as a share of the
 # bare cells: og_core's drawn area over its bare cells in the dense floorplan of the default design
-DENSE_WIRING = 0.57
+DENSE_WIRING = 0.82
 
 
 class AreaError(Exception):

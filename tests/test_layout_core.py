@@ -62,13 +62,13 @@ def test_plate_lies_over_the_resistor_block(built):
     assert res.contains(plate.p1) and res.contains(plate.p2)
 
 
-def test_rows_meet_at_the_tracks(built):
-    """The rows' pin edges stand apart only as far as the tracks need beyond both routing bands."""
+def test_rows_stand_apart_by_the_tracks(built):
     _, reader = built
     found = [inst for inst in reader.cell("og_core").each_inst() if inst.cell.name != "og_core_comp"]
     lower = max(inst.bbox().top for inst in found if inst.trans.is_mirror())
     upper = min(inst.bbox().bottom for inst in found if not inst.trans.is_mirror())
-    assert 0 <= upper - lower <= max(0, 2 * layout.MARGIN + 40 * layout.TRACK - 2 * draw.ROUTE_BAND)
+    tracks = (upper - lower - 2 * layout.MARGIN) / layout.TRACK
+    assert tracks == int(tracks) and 4 <= tracks <= 40
 
 
 def _refused_plate(monkeypatch, tmp_path, change, words):
@@ -120,8 +120,6 @@ def test_area_model_of_the_default_design(built):
     assert area.predict(DESIGN) == pytest.approx(_drawn_um2(reader), rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="at p = 4 R1 and R2 take 83 segments of 42.63 um, which og_core_res stacks in one "
-                   "row about 157 um tall, and CC no longer fits over it; drawn 75,680 um2 against 37,339 um2 predicted")
 def test_area_model_at_another_current_ratio(tmp_path):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(core, "WORST_DRIFT_PPM", math.inf)

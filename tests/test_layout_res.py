@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 from collections import Counter, namedtuple
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from ourgauge import core
-from ourgauge.layout import core_res, draw
+from ourgauge.layout import core_comp, core_res, draw
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAINS = ("r1", "r2", core_res.ZERO, core_res.BIAS, core_res.SINK)
@@ -28,8 +29,16 @@ def _resized():
     return design
 
 
-DESIGNS = {"default": _design, "resized": _resized}
+def _ratio():
+    # at p = 4 R1 and R2 take 83 short segments, which the row folds into columns
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(core, "WORST_DRIFT_PPM", math.inf)
+        return core.record(core.point("w3p40", 1e-6, 4, 1.41), "p4")
+
+
+DESIGNS = {"default": _design, "resized": _resized, "p4": _ratio}
 Drawn = namedtuple("Drawn", "design folder block gds spice layout")
+_DRAWN = {}
 
 
 @pytest.fixture(scope="module")
@@ -37,14 +46,20 @@ def design():
     return _design()
 
 
+def _draw(name, tmp_path_factory):
+    if name not in _DRAWN:
+        design = DESIGNS[name]()
+        folder = tmp_path_factory.mktemp(f"core_res_{name}")
+        layout = draw.draw_devices(core_res.devices(design), folder / "devices")
+        block = core_res.build(layout, design)
+        gds = draw.write_block(block, folder / f"{core_res.CELL}.gds")
+        _DRAWN[name] = Drawn(design, folder, block, gds, draw.extract(gds, core_res.CELL, folder / "extract"), layout)
+    return _DRAWN[name]
+
+
 @pytest.fixture(scope="module", params=sorted(DESIGNS))
 def drawn(request, tmp_path_factory):
-    design = DESIGNS[request.param]()
-    folder = tmp_path_factory.mktemp(f"core_res_{request.param}")
-    layout = draw.draw_devices(core_res.devices(design), folder / "devices")
-    block = core_res.build(layout, design)
-    gds = draw.write_block(block, folder / f"{core_res.CELL}.gds")
-    return Drawn(design, folder, block, gds, draw.extract(gds, core_res.CELL, folder / "extract"), layout)
+    return _draw(request.param, tmp_path_factory)
 
 
 def _read(gds):
@@ -81,13 +96,15 @@ def _chains(design):
 
 
 def _instances(gds):
-    """{cell name: (box of its poly in the block, its poly boxes)} of every device cell placed in the block."""
+    """{cell name: (box of its poly in the block, its poly boxes)} of every device cell placed in the block, the
+    row's columns taken together."""
     layout, top = _read(gds)
     poly = layout.find_layer(*core_res.POLY)
     found = {}
     for instance in top.each_inst():
         region = db.Region(instance.cell.begin_shapes_rec(poly)).merged().transformed(instance.trans)
-        found[instance.cell.name] = (region.bbox(), [polygon.bbox() for polygon in region.each()])
+        box, boxes = found.get(instance.cell.name, (db.Box(), []))
+        found[instance.cell.name] = (box + region.bbox(), boxes + [polygon.bbox() for polygon in region.each()])
     return found
 
 
@@ -102,7 +119,82 @@ def test_row_is_interleaved_about_its_centre(design):
     mirrored = sorted(len(parts) - 1 - index for index in inner)
     # an odd R1 count leaves its middle segment one position off its mirror image
     assert sum(a != b for a, b in zip(inner, mirrored)) <= 1
-    assert abs(core_res.centroid_offset(design)) < 1
+    assert all(abs(offset) < 1 for offset in core_res.centroid_offset(design))
+
+
+# the fold at another current ratio
+
+def _trace(drawn):
+    """The centre of every row segment of R1 and of R2 in the drawn block, each chain followed from its first pin to
+    its last through the met1 and met2 that join its segments."""
+    layout, top = _read(drawn.gds)
+    flat = layout.dup()
+    cell = flat.cell(top.cell_index())
+    cell.flatten(-1, True)
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
+    names = ("li", "mcon", "met1", "via1", "met2")
+    layers = {name: netlist.make_layer(flat.layer(*draw.LAYERS[name]), name) for name in names}
+    for name in names:
+        netlist.connect(layers[name])
+    for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via1", "met2")):
+        netlist.connect(layers[lower], layers[cut])
+        netlist.connect(layers[cut], layers[upper])
+    netlist.extract_netlist()
+
+    def probe(layer, x, y):
+        net = netlist.probe_net(layers[layer], db.Point(x, y))
+        return None if net is None else net.cluster_id
+
+    pins = {shape.text.string: probe("met2", shape.text.x, shape.text.y)
+            for shape in cell.shapes(flat.layer(*draw.TEXT["met2"])).each(db.Shapes.STexts)}
+    row = core_res.devices(drawn.design)[0][0]
+    # each segment's ends probed inside its contact pads
+    segments = [(box.center(), probe("met1", box.left + 500, box.center().y),
+                 probe("met1", box.right - 500, box.center().y)) for box in _instances(drawn.gds)[row][1]]
+    traced = {}
+    for part in ("r1", "r2"):
+        found = _chains(drawn.design)[part]
+        net, used = pins[found[0]["pins"]["P"]], []
+        for _ in found:
+            step = [index for index, (_, one, other) in enumerate(segments)
+                    if index not in used and net in (one, other)]
+            assert len(step) == 1, f"{len(step)} segments of {part} continue from {net}"
+            used += step
+            _, one, other = segments[step[0]]
+            net = other if one == net else one
+        assert net == pins[found[-1]["pins"]["M"]]
+        traced[part] = [segments[index][0] for index in used]
+    return traced
+
+
+def test_short_segments_fold_near_the_default_shape(tmp_path_factory):
+    default, folded = (_draw(name, tmp_path_factory) for name in ("default", "p4"))
+    assert len(core_res.fold(default.design).parts) == 1
+    assert len(core_res.fold(folded.design).parts) > 1
+    box, reference = folded.block.cell.bbox(), default.block.cell.bbox()
+    assert box.height() <= 1.3 * reference.height()
+    assert box.width() <= 1.1 * reference.width()
+
+    # CC's plate still fits over the block
+    site = core_res.plate_site(folded.block)
+    cc = core_comp.capacitor(folded.design)
+    core_comp.split(cc["w"], cc["l"], site.width(), site.height())
+
+
+def test_folded_columns_mirror_each_other():
+    design = DESIGNS["p4"]()
+    parts = core_res.fold(design).parts
+    for column, mirror in zip(parts, reversed(parts)):
+        assert column == mirror[::-1]
+        assert column[0] is None and column[-1] is None
+    assert core_res.centroid_offset(design) == pytest.approx((0, 0), abs=1e-9)
+
+
+def test_folded_chains_share_one_centroid(tmp_path_factory):
+    traced = _trace(_draw("p4", tmp_path_factory))
+    centres = {part: [sum(axis) / len(points) for axis in zip(*((point.x, point.y) for point in points))]
+               for part, points in traced.items()}
+    assert math.dist(centres["r1"], centres["r2"]) < draw.GRID
 
 
 # the extracted netlist
@@ -111,7 +203,7 @@ def test_extracted_devices_match(drawn):
     design, spice = drawn.design, drawn.spice
     found = _resistors(spice)
     dummies = [resistor for resistor in found if set(resistor["ends"]) == {"VSS"}]
-    assert len(dummies) == 2
+    assert len(dummies) == core_res.row(design).count(None)
     expected = Counter((_model(device), device["l"]) for chain in _chains(design).values() for device in chain)
     assert Counter((resistor["model"], resistor["l"]) for resistor in found if resistor not in dummies) == expected
     assert {resistor["body"] for resistor in found} == {"VSS"}

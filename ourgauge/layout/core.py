@@ -1,5 +1,5 @@
-"""og_core's layout: five blocks of kit devices in two rows that face each other, joined by met3 tracks that run over
-both rows' routing bands, and CC's plate over the resistor block."""
+"""og_core's layout: five blocks of kit devices in two rows that face each other across a channel of met3 tracks,
+and CC's plate over the resistor block."""
 
 import argparse
 import json
@@ -19,8 +19,8 @@ PORTS = ("VDD", "VSS", "VREF", "IBIAS")
 GAP = 2000
 TRACK = 1000
 TRACK_WIDTH = 400
-# the outer tracks keep this far inside the blocks' routing bands
-MARGIN = 700
+# the outer tracks keep this far from the rows' pin edges
+MARGIN = 1000
 # a stub from above and one from below must not meet when closer than this in x
 CLEAR = draw.PIN_WIDTH + 400
 # steps of the lower row, in dbu, tried in turn until the tracks can be ordered
@@ -125,11 +125,10 @@ def assemble(layout, design, folder):
     lower = [module.build(layout, design) for module in LOWER]
     placed, pins, tracks = _rows(upper, lower)
 
-    # the rows' pin edges stand apart only as far as the tracks need beyond both routing bands
-    needed = 2 * MARGIN + len(tracks) * TRACK
-    spread = draw._up(max(0, needed - 2 * draw.ROUTE_BAND))
-    edge = spread
-    first = edge + draw.ROUTE_BAND - MARGIN - TRACK // 2
+    # the tracks run between the rows' pin edges: a block's stubs fill its whole routing band, so two rows that
+    # met edge to edge would join the stubs of different nets that stand at one x
+    edge = 2 * MARGIN + len(tracks) * TRACK
+    first = edge - MARGIN - TRACK // 2
     level = {net: first - index * TRACK for index, net in enumerate(tracks)}
     for row, block, offset in placed:
         trans = db.Trans(db.Vector(offset, edge)) if row == "upper" else db.Trans(db.Trans.M0, db.Vector(offset, 0))

@@ -1,10 +1,12 @@
 """og_core_res: every resistor of og_core's core in one p-tap ring.
 
-R1 and R2 of the bandgap are interleaved in one row of res_high_po segments with a dummy at each end, and the row lies
-on top. Below it lie the compensation's RZ and the cascode bias's RB, each in a tier of its own, with the sink's RG at
-the far end of the shorter one, or in a tier of its own where that takes less area. Every cell is turned so that its
-segments run along the pin edge, the generators draw no ring, and neighbouring cells keep the spacing that the
-generator keeps between its own segments.
+R1 and R2 of the bandgap are interleaved in a row of res_high_po segments on top. Short segments are folded into
+side-by-side columns, as many as keep the row about as wide as the chains below it. Every column has a dummy at each
+end, and the columns mirror each other through the row's centre, so that R1 and R2 share one centroid. Below the row
+lie the compensation's RZ and the cascode bias's RB, each in a tier of its own, with the sink's RG at the far end of
+the shorter one, or in a tier of its own where that takes less area. Every cell is turned so that its segments run
+along the pin edge, the generators draw no ring, and neighbouring cells keep the spacing that the generator keeps
+between its own segments.
 
 The chains' ends come down to the pin edge on met2 stubs, those of the row beside it. Nothing is drawn on via2 or
 above, so CC's plate can be placed over the row (plate_site)."""
@@ -22,7 +24,7 @@ ZERO, BIAS, SINK = "compensation", "vcbias", "sink"
 # the chains below the row, from the pin edge up; RG takes the far end of one of their tiers or a tier of its own
 TIERS = ((ZERO, "RZ"), (BIAS, "RB"))
 GATE = (SINK, "RG")
-# R2 spans the row from its first active segment to its last, R1 sits inside it
+# R2 spans each column from its first active segment to its last, R1 sits inside it
 OUTER, INNER = "r2", "r1"
 LEFT, RIGHT = 0, 1
 TURN = db.Trans.M45
@@ -49,9 +51,16 @@ HOP = 400
 # room beside the row for two stubs and the ring's VSS stub, as first tried; the block widens a pitch a side at a time
 SIDE = 1745
 WIDENINGS = 8
+# the generator's contact heads at both ends of a segment, beyond its l; the fold is chosen from the design alone
+HEADS = 4160
+# shares of a chain per column tried, within this many segments of the mean, the most even first
+SHARE_SPREAD = 4
+SHARE_CHOICES = 3
 # capm.2b_a: CC's plate keeps met3 and via2 of other nets this far off, and the site holds that margin
 PLATE_CLEAR = 1340
 PLATE_ASPECT = 1.5
+# og_core centres CC's plate on the site, so sides on twice the grid keep the plate on the grid
+SITE_STEP = 2 * draw.GRID
 
 
 def chain(design, part):
@@ -80,41 +89,185 @@ def _segment(design):
     return _generator(chain(design, INNER) + chain(design, OUTER), "R1 and R2")
 
 
-def row(design):
-    """The part of each segment from the bottom of the row up, None for the dummy at either end.
+# the fold of R1 and R2 into columns
 
-    R1 segments are spread over the row at mirrored positions, so an odd count leaves one of them half a pitch off
-    the row's centre."""
-    inner, outer = len(chain(design, INNER)), len(chain(design, OUTER))
+@dataclasses.dataclass
+class Fold:
+    """R1 and R2 in side-by-side columns: the part of each segment of each column from the bottom up, None for a
+    dummy, and each chain's segments in order as (column, segment, the end it enters by)."""
+
+    parts: list
+    paths: dict
+
+
+def _shares(total, columns, odd):
+    """Splits of total over the columns, mirrored about the middle column, each share odd or else even and at least
+    two, the most even first."""
+    least = 1 if odd else 2
+    choices = [share for share in range(least, total + 1, 2) if abs(share - total / columns) <= SHARE_SPREAD]
+    found = []
+    for half in itertools.product(choices, repeat=columns // 2):
+        rest = total - 2 * sum(half)
+        if columns % 2 and rest >= least and rest % 2 == least % 2:
+            found.append(list(half) + [rest] + list(reversed(half)))
+        elif not columns % 2 and rest == 0:
+            found.append(list(half) + list(reversed(half)))
+    return sorted(found, key=lambda shares: (max(shares) - min(shares), shares))
+
+
+def _column(slots, inner, outer, below):
+    """One column of slots and its two end dummies, spares below and above the chains; R1 spread over the
+    chains at mirrored positions, so an odd count in an even span leaves one of them half a pitch off the middle."""
     active = inner + outer
-    if inner > outer:
-        raise draw.DrawError(f"{inner} R1 segments can't be interleaved with {outer} R2 segments")
-    found = [None] + [OUTER] * active + [None]
+    found = [None] * (slots + 2)
+    found[1 + below:1 + below + active] = [OUTER] * active
     for k in range(inner // 2):
-        position = int(1 + (k + 0.5) * active / inner)
+        position = below + int(1 + (k + 0.5) * active / inner)
         found[position] = INNER
-        found[active + 1 - position] = INNER
+        found[2 * below + active + 1 - position] = INNER
     if inner % 2:
-        found[(active + 1) // 2] = INNER
-    if found.count(INNER) != inner or found[1] != OUTER or found[active] != OUTER:
-        raise draw.DrawError(f"{inner} R1 segments don't fit mirrored inside {outer} R2 segments")
+        found[below + (active + 1) // 2] = INNER
+    if found.count(INNER) != inner or found[1 + below] != OUTER or found[below + active] != OUTER:
+        return None
     return found
 
 
+def _path(parts, part, side, split, phase):
+    """The segments of one chain in order from the row's side. A chain with an odd share of every column crosses each
+    once; one with even shares (split) crosses them below split and comes back above it, so both its ends lie on that
+    side."""
+    order = list(range(len(parts)))
+    if side == RIGHT:
+        order.reverse()
+    rows = {column: [slot for slot, found in enumerate(parts[column]) if found == part] for column in order}
+    path = []
+    if split is None:
+        for t, column in enumerate(order):
+            slots = rows[column] if (t + phase) % 2 == 0 else rows[column][::-1]
+            path += [(column, slot, side ^ (k % 2)) for k, slot in enumerate(slots)]
+        return path
+    far = len(order) - 1
+    for columns, first, band in ((order, side, lambda slot: slot < split),
+                                 (order[::-1], 1 - side, lambda slot: slot >= split)):
+        for column in columns:
+            slots = [slot for slot in rows[column] if band(slot)]
+            if (far - order.index(column)) % 2:
+                slots.reverse()
+            path += [(column, slot, first ^ (k % 2)) for k, slot in enumerate(slots)]
+    return path
+
+
+def _routable(paths):
+    """True when every link joins the ends it must, no two met2 links of a chain share a track over one span, and no
+    two links between columns cross one gap over one span."""
+    spans = {}
+    for part, path in paths.items():
+        last = max(column for column, _, _ in path)
+        (first, _, start), (final, _, entry) = path[0], path[-1]
+        for column, end in ((first, start), (final, 1 - entry)):
+            if not (end == LEFT and column == 0 or end == RIGHT and column == last):
+                return False
+        for (column, slot, entry), (after, next_slot, next_entry) in zip(path, path[1:]):
+            leave = 1 - entry
+            if column == after:
+                if next_entry != leave:
+                    return False
+                if abs(slot - next_slot) > 1:
+                    spans.setdefault((column, leave, part), []).append(sorted((slot, next_slot)))
+            else:
+                if abs(column - after) != 1 or leave != (RIGHT if after > column else LEFT) or next_entry == leave:
+                    return False
+                spans.setdefault(min(column, after), []).append(sorted((slot, next_slot)))
+    for found in spans.values():
+        found.sort()
+        if any(upper[0] <= lower[1] for lower, upper in zip(found, found[1:])):
+            return False
+    return True
+
+
+def _folds(inner, outer, columns):
+    """Folds of the chains into this many columns, the shortest columns and the most even shares first."""
+    ways = []
+    for total in (inner, outer):
+        found = [(shares, False) for shares in _shares(total, columns, True)]
+        if not found and total % 2 == 0:
+            found = [(shares, True) for shares in _shares(total, columns, False)]
+        if not found:
+            return
+        ways.append(found[:SHARE_CHOICES])
+    middle = columns // 2 if columns % 2 else None
+    options = []
+    for (inners, inner_split), (outers, outer_split) in itertools.product(*ways):
+        actives = [a + b for a, b in zip(inners, outers)]
+        for slots in range(max(actives), max(actives) + 3):
+            if middle is not None and (slots - actives[middle]) % 2:
+                continue
+            options.append((slots, max(actives) - min(actives), inners, outers, inner_split, outer_split))
+    for slots, _, inners, outers, inner_split, outer_split in sorted(options, key=lambda option: option[:2]):
+        spares = [slots - a - b for a, b in zip(inners[:columns // 2], outers[:columns // 2])]
+        pairs = [sorted(range(spare + 1), key=lambda below: (abs(2 * below - spare), below)) for spare in spares]
+        for belows in itertools.product(*pairs):
+            parts = [None] * columns
+            for column, below in enumerate(belows):
+                parts[column] = _column(slots, inners[column], outers[column], below)
+                parts[columns - 1 - column] = parts[column] and parts[column][::-1]
+            if middle is not None:
+                spare = slots - inners[middle] - outers[middle]
+                parts[middle] = _column(slots, inners[middle], outers[middle], spare // 2)
+            if None in parts:
+                continue
+            choices = []
+            for part, side, split in ((INNER, LEFT, inner_split), (OUTER, RIGHT, outer_split)):
+                if split:
+                    cuts = sorted(range(1, slots + 2), key=lambda cut: (abs(2 * cut - slots - 2), cut))
+                    choices.append([_path(parts, part, side, cut, 0) for cut in cuts])
+                else:
+                    choices.append([_path(parts, part, side, None, phase) for phase in (0, 1)])
+            for inner_path, outer_path in itertools.product(*choices):
+                paths = {INNER: inner_path, OUTER: outer_path}
+                if _routable(paths):
+                    yield Fold(parts, paths)
+                    break
+
+
+def fold(design):
+    """R1 and R2 in as many columns as keep the row about as wide as the chains below it: the widest fold whose row
+    overshoots them by less than half a column. An odd R1 or R2 can't be split evenly over an even count of columns,
+    so such a fold takes one column fewer."""
+    inner, outer = len(chain(design, INNER)), len(chain(design, OUTER))
+    if inner > outer:
+        raise draw.DrawError(f"{inner} R1 segments can't be interleaved with {outer} R2 segments")
+    length = draw.um(_segment(design)[2]) + HEADS
+    room = max(draw.um(_generator(chain(design, part), what)[2]) + HEADS for part, what in TIERS + (GATE,))
+    most = 1
+    while (most + 1) * (length + SPACING) - SPACING + 2 * SIDE <= room + (length + SPACING) // 2:
+        most += 1
+    for columns in range(most, 0, -1):
+        found = next(_folds(inner, outer, columns), None)
+        if found is not None:
+            return found
+    raise draw.DrawError(f"{inner} R1 segments don't fit mirrored inside {outer} R2 segments")
+
+
+def row(design):
+    """The part of each segment, column by column from the left and from the bottom up in each, None for a dummy."""
+    return [part for column in fold(design).parts for part in column]
+
+
 def centroid_offset(design):
-    """Distance in segment pitches between the centroids of R1 and R2."""
-    parts = row(design)
+    """R1's centroid less R2's, across the columns in column pitches and along them in segment pitches."""
+    parts = fold(design).parts
     centres = {}
     for part in (INNER, OUTER):
-        positions = [index for index, name in enumerate(parts) if name == part]
-        centres[part] = sum(positions) / len(positions)
-    return centres[INNER] - centres[OUTER]
+        found = [(column, slot) for column, each in enumerate(parts) for slot, name in enumerate(each) if name == part]
+        centres[part] = [sum(axis) / len(found) for axis in zip(*found)]
+    return tuple(a - b for a, b in zip(centres[INNER], centres[OUTER]))
 
 
 def devices(design):
-    """The row's cell, then RZ's, RB's and RG's, all without a ring."""
+    """The row's cell, one for every column, then RZ's, RB's and RG's, all without a ring."""
     kind, w, l = _segment(design)
-    entries = [draw.device(kind, w=w, l=l, nx=len(row(design)), guard=0)]
+    entries = [draw.device(kind, w=w, l=l, nx=len(fold(design).parts[0]), guard=0)]
     for part, what in TIERS + (GATE,):
         found = chain(design, part)
         kind, w, l = _generator(found, what)
@@ -301,47 +454,88 @@ def _width(pad):
     return max(_pad("met1", "met1", 0, 0)[1], pad.height())
 
 
-def _row(plan, design, placed):
-    """R1 and R2 linked along the row, the dummies' pads on VSS; their ends as End."""
-    parts = row(design)
-    pads = placed.pads
-    y = [pair[LEFT].center().y for pair in pads]
-
-    # tracks: R1 stacks and links at the outer end of each pad, R2 hops at its inner end
-    left, right = pads[0]
-    outer_track = (left.left + STACK // 2, right.right - STACK // 2)
-    inner_track = (left.right - HOP // 2, right.left + HOP // 2)
+def _row(plan, design, fold, columns, ring):
+    """R1 and R2 linked along and across the columns, the dummies tied to the ring; the chains' ends as End."""
+    pads = {(column, slot): pair for column, placed in enumerate(columns) for slot, pair in enumerate(placed.pads)}
+    y = {key: pair[LEFT].center().y for key, pair in pads.items()}
+    left, right = columns[0].pads[0]
     if left.width() < STACK + HOP + draw.SPACE["met2"]:
         raise draw.DrawError("the row's contact pads are too short for two wire tracks")
     pad_width = left.height()
 
-    ends = []
-    nets = {(0, LEFT): "VSS", (0, RIGHT): "VSS", (len(parts) - 1, LEFT): "VSS", (len(parts) - 1, RIGHT): "VSS"}
+    # tracks: R1 stacks and links at the outer end of each pad, R2 hops at its inner end
+    tracks = {}
+    for column, placed in enumerate(columns):
+        left, right = placed.pads[0]
+        tracks[(column, INNER)] = (left.left + STACK // 2, right.right - STACK // 2)
+        tracks[(column, OUTER)] = (left.right - HOP // 2, right.left + HOP // 2)
+
+    # a link across a gap runs down its middle, met1's space clear of both columns' pads and as wide as that space
+    # again (m1.1 and m1.2)
+    space = draw.SPACE["met1"]
+    gaps = [(one.pads[0][RIGHT].right, other.pads[0][LEFT].left) for one, other in zip(columns, columns[1:])]
+    if any(high - low < 3 * space for low, high in gaps):
+        raise draw.DrawError("the gap between the row's columns is too narrow for a link across it")
+
+    ends, nets = [], {}
     for part in (INNER, OUTER):
         found = chain(design, part)
-        positions = [index for index, role in enumerate(parts) if role == part]
-        # an odd chain has one end on the right, R1's last segment and R2's first, so they leave on opposite sides
-        first_end = RIGHT if part == INNER or len(positions) % 2 == 0 else LEFT
-        links, start, finish = _links(positions, first_end)
-        chain_nets = _nets(found, positions, links, start)
-        nets.update(chain_nets)
-        for lower, upper, end in links:
-            net = chain_nets[(upper, end)]
-            if lower + 1 == upper:
-                plan.box("met1", db.Box(pads[lower][end].left, pads[lower][end].top,
-                                        pads[upper][end].right, pads[upper][end].bottom), net)
+        path = fold.paths[part]
+        for device, (column, slot, entry) in zip(found, path):
+            nets[(column, slot, entry)] = device["pins"]["P"]
+            nets[(column, slot, 1 - entry)] = device["pins"]["M"]
+        for (column, slot, entry), (after, next_slot, _) in zip(path, path[1:]):
+            end = 1 - entry
+            net = nets[(column, slot, end)]
+            one, other = pads[(column, slot)][end], pads[(after, next_slot)][end if column == after else 1 - end]
+            if column != after:
+                low, high = gaps[min(column, after)]
+                if one.left > other.left:
+                    one, other = other, one
+                plan.box("met1", db.Box(low, one.bottom, high - space, one.top), net)
+                plan.box("met1", db.Box(low + space, min(one.bottom, other.bottom), high - space,
+                                        max(one.top, other.top)), net)
+                plan.box("met1", db.Box(low + space, other.bottom, high, other.top), net)
                 continue
-            track, width = (outer_track[end], STACK) if part == INNER else (inner_track[end], HOP)
-            for position in (lower, upper):
-                if y[position] - pad_width // 2 < draw.ROUTE_BAND:
-                    raise draw.DrawError(f"{part} link at segment {position} lies in the routing band")
-                plan.via(track, y[position], "met1", "met2", net, width, pad_width)
-            plan.wire("met2", track, y[lower], track, y[upper], width, net)
-        for position, end in (start, finish):
-            pad = pads[position][end]
-            ends.append(End(chain_nets[(position, end)], pad, _width(pad), end, True))
-    for (position, end), net in nets.items():
-        plan.metal["met1"].append((pads[position][end], net))
+            if abs(slot - next_slot) == 1:
+                below, above = sorted((one, other), key=lambda box: box.bottom)
+                plan.box("met1", db.Box(below.left, below.top, above.right, above.bottom), net)
+                continue
+            track = tracks[(column, part)][end]
+            width = STACK if part == INNER else HOP
+            for key in ((column, slot), (column, next_slot)):
+                if y[key] - pad_width // 2 < draw.ROUTE_BAND:
+                    raise draw.DrawError(f"{part} link at segment {key[1]} of column {key[0]} lies in the routing band")
+                plan.via(track, y[key], "met1", "met2", net, width, pad_width)
+            plan.wire("met2", track, y[(column, slot)], track, y[(column, next_slot)], width, net)
+        first, last = path[0], path[-1]
+        for column, slot, end in (first, (last[0], last[1], 1 - last[2])):
+            pad = pads[(column, slot)][end]
+            ends.append(End(nets[(column, slot, end)], pad, _width(pad), end, True))
+
+    # the dummies: strung together at both ends, li to the ring above the top ones and along the bottom ones to the
+    # ring's sides
+    for column, parts in enumerate(fold.parts):
+        for slot, part in enumerate(parts):
+            if part is None:
+                nets.update({(column, slot, LEFT): "VSS", (column, slot, RIGHT): "VSS"})
+                if slot + 1 < len(parts) and parts[slot + 1] is None:
+                    for below, above in zip(pads[(column, slot)], pads[(column, slot + 1)]):
+                        plan.box("met1", db.Box(below.left, below.top, above.right, above.bottom), "VSS")
+        for pad in columns[column].pads[-1]:
+            plan.box("li", db.Box(pad.left, pad.top - draw.WIDTH["li"], pad.right, ring.top))
+    li = draw.MIN_PAD["li"]
+    middle = columns[0].pads[0][LEFT].center().y
+    stops = [ring.left, ring.right]
+    # with more than one column the inner pads reach the ring only over the dummies' bodies; a lone dummy keeps its own
+    # body clear
+    if len(columns) == 1:
+        stops[1:1] = [columns[0].pads[0][LEFT].right, columns[0].pads[0][RIGHT].left]
+    for low, high in zip(stops[::2], stops[1::2]):
+        plan.box("li", db.Box(low, middle - li // 2, high, middle + li // 2))
+
+    for (column, slot, end), net in nets.items():
+        plan.metal["met1"].append((pads[(column, slot)][end], net))
     return ends
 
 
@@ -495,15 +689,20 @@ def _ring(plan, centre):
 class Floor:
     """Where every cell lies for one interior width, in nm; the interior is the poly's extent inside the ring."""
 
-    row: Placed
+    columns: list
     tiers: list
     gate: Placed
     interior: db.Box
 
 
-def _arrange(cells, width, beside):
+def _span(row_cell, count):
+    length = (TURN * row_cell.poly[0]).width()
+    return length, count * (length + SPACING) - SPACING
+
+
+def _arrange(cells, width, beside, count):
     """The tiers from the pin edge up, each chain at the interior's left and RG at the right end of the shorter
-    one's tier, level with its top, or in a tier of its own unless beside; the row centred on top."""
+    one's tier, level with its top, or in a tier of its own unless beside; the row's columns centred on top."""
     row_cell, tier_cells, gate_cell = cells
     left, bottom = EDGE, draw.PIN_BAND + EDGE
     lengths = [(TURN * cell.poly[0]).width() for cell in tier_cells]
@@ -523,37 +722,29 @@ def _arrange(cells, width, beside):
     if gate is None:
         gate = _place(gate_cell, left + width - gate_length, y)
         y += gate_height + SPACING
-    row_length = (TURN * row_cell.poly[0]).width()
-    placed_row = _place(row_cell, left + (width - row_length) // 2 // draw.GRID * draw.GRID, y)
-    interior = db.Box(left, bottom, left + width, placed_row.core.top)
-    return Floor(placed_row, tiers, gate, interior)
+    length, span = _span(row_cell, count)
+    x = left + (width - span) // 2 // draw.GRID * draw.GRID
+    columns = [_place(row_cell, x + k * (length + SPACING), y) for k in range(count)]
+    interior = db.Box(left, bottom, left + width, columns[0].core.top)
+    return Floor(columns, tiers, gate, interior)
 
 
-def _plan(design, cells, width, beside, turns):
+def _plan(design, fold, cells, width, beside, turns):
     """The cells, the ring, the links and a stub for every end at one width and one turn of the lower chains, or None
     when some end finds no stub."""
-    arranged = _arrange(cells, width, beside)
+    arranged = _arrange(cells, width, beside, len(fold.parts))
     ring = arranged.interior.enlarged(RING, RING)
     bounds = ring.enlarged(TAP // 2 + PSDM_OVER, TAP // 2 + PSDM_OVER)
     plan = Plan(bounds)
     _ring(plan, ring)
     rpm = db.Box()
-    for placed in [arranged.row, arranged.gate] + arranged.tiers:
+    for placed in arranged.columns + [arranged.gate] + arranged.tiers:
         rpm += placed.rpm
     plan.box(RPM, rpm)
 
-    ends = _row(plan, design, arranged.row)
+    ends = _row(plan, design, fold, arranged.columns, ring)
     for placed, (part, _), (flip, first_end) in zip(arranged.tiers + [arranged.gate], TIERS + (GATE,), turns):
         ends += _lower(plan, chain(design, part), placed, flip, first_end)
-
-    # the dummies: li to the ring above the top one and out to the ring's sides from the bottom one
-    pads = arranged.row.pads
-    for pad in pads[-1]:
-        plan.box("li", db.Box(pad.left, pad.top - draw.WIDTH["li"], pad.right, ring.top))
-    li = draw.MIN_PAD["li"]
-    middle = pads[0][LEFT].center().y
-    plan.box("li", db.Box(ring.left, middle - li // 2, pads[0][LEFT].right, middle + li // 2))
-    plan.box("li", db.Box(pads[0][RIGHT].left, middle - li // 2, ring.right, middle + li // 2))
 
     # the ring to VSS from its left side at the routing band's edge
     plan.via(ring.left, draw.ROUTE_BAND, "li", "met2", "VSS")
@@ -604,8 +795,8 @@ def plate_site(block):
             blocked = [(box.left, box.right) for box in keepout if box.bottom < top and box.top > bottom]
             for left, right in _free(extent.left, extent.right, blocked):
                 width, height = right - left, top - bottom
-                width = draw._down(min(width, int(height * PLATE_ASPECT)))
-                height = draw._down(min(height, int(width * PLATE_ASPECT)))
+                width = min(width, int(height * PLATE_ASPECT)) // SITE_STEP * SITE_STEP
+                height = min(height, int(width * PLATE_ASPECT)) // SITE_STEP * SITE_STEP
                 if width * height > area:
                     x = (left + right - width) // 2 // draw.GRID * draw.GRID
                     y = (bottom + top - height) // 2 // draw.GRID * draw.GRID
@@ -627,9 +818,10 @@ def _turns(design):
 def build(layout, design):
     entries = devices(design)
     cells = [segments(layout, name) for name, _, _ in entries]
-    parts = row(design)
-    if len(cells[0].poly) != len(parts):
-        raise draw.DrawError(f"{entries[0][0]} has {len(cells[0].poly)} segments, the row needs {len(parts)}")
+    folded = fold(design)
+    needed = len(folded.parts[0])
+    if len(cells[0].poly) != needed:
+        raise draw.DrawError(f"{entries[0][0]} has {len(cells[0].poly)} segments, the row needs {needed}")
     for (name, _, _), found, (part, what) in zip(entries[1:], cells[1:], TIERS + (GATE,)):
         if len(found.poly) != len(chain(design, part)):
             raise draw.DrawError(f"{name} has {len(found.poly)} segments, {what} needs {len(chain(design, part))}")
@@ -640,18 +832,19 @@ def build(layout, design):
     # the interior as wide as the widest tier, or the row with room for its stubs, wider until every end has a stub;
     # RG beside the shorter chain unless a tier of its own takes less area
     grouped = (cells[0], cells[1:3], cells[3])
+    count = len(folded.parts)
     lengths = [(TURN * cell.poly[0]).width() for cell in cells]
     options = []
     for beside in (True, False):
-        wide = max(lengths[0] + 2 * SIDE, lengths[1], lengths[2],
+        wide = max(_span(cells[0], count)[1] + 2 * SIDE, lengths[1], lengths[2],
                    (min(lengths[1], lengths[2]) + SPACING if beside else 0) + lengths[3])
-        outline = _arrange(grouped, wide, beside).interior.enlarged(EDGE, EDGE)
+        outline = _arrange(grouped, wide, beside, count).interior.enlarged(EDGE, EDGE)
         options.append((outline.area(), not beside, wide, beside))
     _, _, width, beside = min(options)
     best = None
     for _ in range(WIDENINGS):
         for turns in _turns(design):
-            result = _plan(design, grouped, width, beside, turns)
+            result = _plan(design, folded, grouped, width, beside, turns)
             if result is None:
                 continue
             key = (len(result[1].pins), result[1].length)
@@ -663,10 +856,10 @@ def build(layout, design):
     if best is None:
         raise draw.DrawError(f"{CELL}: no routing found for the chains' ends")
     arranged, plan = best[1]
-    check_spacing([arranged.row, arranged.gate] + arranged.tiers, kit)
+    check_spacing(arranged.columns + [arranged.gate] + arranged.tiers, kit)
 
     cell = layout.create_cell(CELL)
-    for placed in [arranged.row] + arranged.tiers + [arranged.gate]:
+    for placed in arranged.columns + arranged.tiers + [arranged.gate]:
         cell.insert(db.CellInstArray(layout.cell(placed.name).cell_index(), placed.trans))
     plan.draw(cell)
     return draw.Block(cell, sorted(plan.pins, key=lambda pin: pin[1])).check()

@@ -70,23 +70,29 @@ samples at tt and 300 at ff_hot of the same extracted og_core drifted 23.8 ppm/K
 ### Layout
 
 `python3 -m ourgauge.layout.core DEVICES ARRAYS OUT --design JSON` draws og_core. Magic's generators draw
-every device cell into DEVICES, one GDS per generator call, with the kit's guard ring on each. klayout.db
-then builds six blocks from them and places the blocks in two rows around one routing channel:
+every device cell into DEVICES, one GDS per generator call, with the generator's own guard ring off.
+klayout.db then builds five blocks, each with one guard ring and one well of its own around all its
+devices, and places them in two rows that face each other:
 
-| Block | Module | Contents |
-|---|---|---|
-| og_core_src | ourgauge.layout.core_sources | M1 to M3 as series chains in two columns of 13 rows, mirrored through the block's centre with M3 across both columns in the middle rows and a dummy row at each end; the cascodes and MPC in two stacks beside them; the master, the IBIAS leg, the tails, the stage-2 load and the start-up pull-up |
-| og_core_pair | ourgauge.layout.core_pair | the input pair as a common-centroid quad (A B over B A) with dummies at both ends |
-| og_core_pnp | ourgauge.layout.core_pnp | og_pnp8 of the chosen unit, unchanged, with Q3 and its dummy on the array's middle row |
-| og_core_nload | ourgauge.layout.core_nload | the NMOS mirror as a common-centroid quad with dummy columns, the second stage, MNM with its copy MNC as the two fingers of one cell, and the start-up switch beside the kick chains MNSU and MNSV |
-| og_core_res | ourgauge.layout.core_res | R1 and R2 in one row of res_high_po segments along the pin edge in one guard ring (R1 interleaved, a dummy at each end), with RZ and then RB above it in rings of their own |
-| og_core_comp | ourgauge.layout.core_comp | CC as a 2 × 2 MIM array and RG |
+| Block | Module | Row | Contents |
+|---|---|---|---|
+| og_core_src | ourgauge.layout.core_sources | upper | M1 to M3 as series chains in two columns of 13 rows, mirrored through the block's centre with M3 across both columns in the middle rows and a dummy row at each end; the cascodes and MPC in two stacks beside them; the master, the IBIAS leg, the tails, the stage-2 load and the start-up pull-up; tap stripes for the latch-up rules |
+| og_core_pair | ourgauge.layout.core_pair | upper | the input pair as a common-centroid quad (B A over A B) with dummies at both ends, in one well on tail |
+| og_core_nload | ourgauge.layout.core_nload | lower | the NMOS mirror as a common-centroid quad, the second stage, MNM with its copy MNC as the two fingers of one cell, MNOFF and the kick chains MNSU and MNSV |
+| og_core_res | ourgauge.layout.core_res | lower | RZ, then RB with RG, then R1 and R2 as res_high_po segments in one row, or in mirrored columns side by side when the segments are many and short, R1 interleaved for one centroid and a dummy at each end of every column, all in one ring |
+| og_core_pnp | ourgauge.layout.core_pnp | lower | og_pnp8 of the chosen unit, unchanged and turned a quarter turn, with Q3 and its dummy on the axis through Q1 |
+| og_core_comp | ourgauge.layout.core_comp | over og_core_res | CC as an array of MIM plates, chosen to fit the site that the resistor block leaves free of via2 and met3 |
 
 Every block takes its sizes, counts and nets from og_core's device table (ourgauge.core_table), and
-ends its pins as met2 stubs on its lower edge. The lower row is mirrored so that both rows face the
-channel, where each net runs on one met3 track. The tracks are ordered so that no stub from above
-crosses one from below. VDD, VSS, VREF and IBIAS are labelled on their tracks. The centroid check
-runs on the array as og_core holds it, as well as on the arrays alone.
+ends its pins as met2 stubs on its pin edge. Within 11 µm of that edge (the routing band) a block draws
+nothing on via2 and above and no met2 but its stubs, so the two rows meet edge to edge and og_core's
+met3 tracks, one per net, run over both rows' bands. The rows stand apart only when the tracks need
+more than the two bands. The tracks are ordered so that no stub from above crosses one from below,
+and the lower row steps sideways until they can be. CC's plate keeps via2 and met3 1.34 µm out; its
+two terminals come down to their tracks on met4, and og_core refuses a plate that lies over a pin or over
+via2, met3 or met4 of the block beneath. A plate too large for the site stands at the end of the lower
+row. VDD, VSS, VREF and IBIAS are labelled on their tracks. The centroid check runs on the array as
+og_core holds it, as well as on the arrays alone.
 
 Note that the generator leaves the fingers of a folded MOS, the segments of a resistor cell and the
 columns of a MIM array unconnected, so the blocks wire them. Magic extracts a res_high_po segment as
@@ -112,11 +118,11 @@ committed copies with the ones just built.
 | ourgauge.resistor | | res_high_po segments from the kit's card: resistance over temperature and corner, mismatch |
 | ourgauge.core | `python3 -m ourgauge size SPEC` | og_core sized from its loop equations: design/og_core.json with p, every size, the R1 and R2 counts, the headroom of every stack and the predicted figures |
 | ourgauge.core_table | | og_core's devices with their pins, sizes and parts, read by the schematic, the layout and the area model |
-| ourgauge.compare | `python3 -m ourgauge.compare JSON VALUES [--netlist layout] [--report REPORT]` | fails unless og_core's predicted VREF and drift lie within 2 % and 10 ppm/K of the signoff figures at tt, and its predicted area within 15 % of signoff's og_core.area_um2 |
-| ourgauge.area | | og_core's area before layout: each device as the cell its generator draws alone, plus 40 % for wiring and spacing |
+| ourgauge.compare | `python3 -m ourgauge.compare JSON VALUES [--netlist layout] [--report REPORT]` | fails unless og_core's predicted VREF and drift lie within 2 % and 10 ppm/K of the signoff figures at tt, and its predicted area within 10 % of signoff's og_core.area_um2 |
+| ourgauge.area | | og_core's area before layout: each device as the cell its generator draws without a ring, CC over the resistor block, and the share of rings, bands and gaps measured on the dense floorplan of the default design |
 | ourgauge.bipolar | | VEB, beta, dVBE and its sigma, the slopes of VEB and the current window of each unit |
 | ourgauge.layout.pnp8 | `python3 -m ourgauge.layout.pnp8 UNIT DEVICE_GDS OUT_GDS` | places and wires an 8:1 array |
-| ourgauge.layout.core | `python3 -m ourgauge.layout.core DEVICES ARRAYS OUT` | draws og_core's device cells with Magic, builds its blocks, places them in two rows and routes the channel |
+| ourgauge.layout.core | `python3 -m ourgauge.layout.core DEVICES ARRAYS OUT` | draws og_core's device cells with Magic, builds its blocks, places them in two rows that meet at their tracks, lays CC over the resistor block and routes the tracks |
 | ourgauge.layout.draw | | sky130 layers, via stacks and wires, the terminals of the generators' cells, and the device drawing run |
 | ourgauge.layout.centroid | `python3 -m ourgauge.layout.centroid GDS ...` | fails unless Q1 lies on the centroid of Q2 within 0.01 um and every Q2 unit is its neighbour |
 
