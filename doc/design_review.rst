@@ -211,7 +211,9 @@ brought in the current ratio p and the cascode bias (the p landing).
      - In part. R1 and R2 share one guard ring (76 segments, 7,492 µm² of cell against 11,340 as
        single cells) and RZ lies beside them. The rest needs a smaller input pair against the sigma
        budget and a higher branch current, which shortens R1 and R2; both belong to the optimiser.
-     - The area row on og_vref, and compare's area line (predicted 45,269 µm², +2.8 %).
+     - The area row on og_vref, and compare's area line (predicted 45,269 µm², +2.8 %). The dense landing
+       draws the p landing's sizes at 40,659 µm² (CI run of commit 985d358), 1.82 times the 22,330 µm² of
+       the devices' cells without rings.
    * - 23
      - Magic's resistance extraction of og_core (parasitics = "rc") gives 35,088 resistors, 25,293 of
        them on VDD and 8,023 on VSS, most above 100 kΩ through the tap rings, up to 1e15 Ω. ngspice

@@ -45,26 +45,32 @@ stacks keep their knees at 3.0 V, and RB leaves the sources their knee plus 0.12
 The default design (specs/sky130_3v3.toml, W3p40 at 1 µA) takes p = 3: M1, M2 and M3 of 12, 4 and 3
 fingers, each finger five series pfets of 2.92/16.5 µm at 0.7 V of overdrive, R1 of 3 and R2 of 27
 segments of 1.41 × 119.32 µm, RB of 8 segments of 0.35 × 111.18 µm, an input pair of 48/20 µm and CC of
-9 pF. Its figures after extraction, from the signoff run of the p landing's CI run on a clean clone:
+9 pF. Its figures after extraction, from the signoff run of the dense landing's CI run (commit 985d358, a
+clean clone on six cores):
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
 | vref | 1.15 to 1.35 V | 1.2289 to 1.2349 V | ff_hot, fs |
 | core_drift | ≤ 30 ppm/K | 22.47 ppm/K | sf |
-| core_drift_mc | ≤ 36 ppm/K on each of 40 samples | 32.93 ppm/K | tt sample 28 |
+| core_drift_mc | ≤ 36 ppm/K on each of 40 samples | 29.43 ppm/K | ff_hot sample 29 |
 | core_balance | ≤ 1 mV | 0.0035 mV | ss_cold |
-| core_psrr | ≥ 57 dB at 1 kHz | 77.2 dB | ss_cold |
-| core_psrr_3v0 | ≥ 57 dB at 1 kHz, VDD at 3.0 V | 77.2 dB | ss_cold |
-| core_pm | ≥ 45° | 56.4° | ff_hot |
-| core_sigma | ≤ 7 mV | 5.16 mV | tt, 40 samples |
-| startup | ≤ 1 % of the operating point | 0.0017 % | sf |
+| core_psrr | ≥ 57 dB at 1 kHz | 88.7 dB | ss_cold |
+| core_psrr_3v0 | ≥ 57 dB at 1 kHz, VDD at 3.0 V | 88.0 dB | ff_hot |
+| core_pm | ≥ 45° | 50.2° | ss_cold |
+| core_sigma | ≤ 7 mV | 4.93 mV | tt, 40 samples |
+| startup | ≤ 1 % of the operating point | 0.0059 % | ss_cold |
 | ibias | 0.6 to 1.8 times k I | 0.73 to 1.50 | ss_cold, ff_hot |
 
 The tool predicts VREF 1.2342 V and 21.49 ppm/K at tt (signoff 1.2340 V and 21.80 ppm/K), 4.73 mV of
 sigma, 10.93 µA of supply current at tt and 15.98 µA at ff, 125 °C, and a worst of 200 dies of
-33.7 ppm/K. og_core is drawn at 330.83 × 163.95 µm, 54,240 µm² (signoff's og_core.area_um2), against
-54,934 µm² predicted. The extracted wiring holds 4,118 fF (og_core.wiring_fF). Outside CI, 300 mismatch
-samples at tt and 300 at ff_hot of the same extracted og_core drifted 23.8 ppm/K on average, the worst
+33.7 ppm/K. og_core is drawn at 276.12 × 147.25 µm, 40,659 µm² (signoff's og_core.area_um2), against
+40,640 µm² from the area model, −0.05 %. The model's share of rings, bands and gaps (0.82 of the bare
+cells) was measured on this design; on a second design at p = 4, which the layout tests build and hold
+within 10 %, it predicts 43,285 µm² against 42,391 µm² drawn, +2.1 % (one build of that design outside CI
+on the dense landing's tree). The extracted wiring holds 3,266 fF (og_core.wiring_fF).
+
+Outside CI, 300 mismatch samples at tt and 300 at ff_hot of the extracted og_core of the p landing, the
+sizes above drawn in the earlier floorplan of separate rings, drifted 23.8 ppm/K on average, the worst
 33.19 ppm/K, none over 36 (doc, og_core drift over mismatch).
 
 ### Layout
