@@ -173,7 +173,7 @@ def test_band_holds_only_pin_stubs(drawn):
 
 
 def _flat(cell, name):
-    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*core_nload.LAYERS[name]))).merged()
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*draw.LAYERS[name]))).merged()
 
 
 def test_routing_band_holds_only_the_stubs(drawn):
@@ -205,7 +205,7 @@ def test_one_ring_around_every_cell(drawn):
 def _placed(block, name):
     """The box of each placed device cell on a layer, by cell name."""
     found = {}
-    index = block.cell.layout().layer(*core_nload.LAYERS[name])
+    index = block.cell.layout().layer(*draw.LAYERS[name])
     for inst in block.cell.each_inst():
         box = db.Region(inst.cell.begin_shapes_rec(index)).bbox().transformed(inst.trans)
         found.setdefault(inst.cell.name, []).append(box)

@@ -166,48 +166,8 @@ def devices(design):
 # device cells without their own rings
 
 # the generators' implants beside draw's layers
-LAYERS = dict(draw.LAYERS, npc=(95, 20), hvntm=(125, 20))
 
 
-def _region(cell, name):
-    index = cell.layout().find_layer(*LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
-@dataclasses.dataclass
-class Mos:
-    """A MOS cell drawn without a guard ring: its diffusion, its extent over diffusion and poly, the extent of its
-    poly contacts, its source and drain strips left to right and one gate bar per finger above and below the
-    diffusion."""
-
-    cell: db.Cell
-    diff: db.Box
-    frame: db.Box
-    contacts: db.Box
-    strips: list
-    top: list
-    bottom: list
-
-
-def mos(layout, name):
-    cell = layout.cell(name)
-    if cell is None:
-        raise draw.DrawError(f"no device cell {name}")
-    if not _region(cell, "tap").is_empty():
-        raise draw.DrawError(f"{name}: holds a guard ring of its own")
-    diffusion = list(_region(cell, "diff").merged().each())
-    if len(diffusion) != 1:
-        raise draw.DrawError(f"{name}: {len(diffusion)} diffusions, expected one")
-    active = diffusion[0].bbox()
-    contacts = (_region(cell, "licon") - _region(cell, "diff")).bbox()
-    metal = [polygon.bbox() for polygon in _region(cell, "met1").merged().each()]
-    strips = sorted((b for b in metal if b.height() > b.width() and active.bottom <= b.center().y <= active.top),
-                    key=lambda b: b.left)
-    top = sorted((b for b in metal if b.width() >= b.height() and b.bottom >= active.top), key=lambda b: b.left)
-    bottom = sorted((b for b in metal if b.width() >= b.height() and b.top <= active.bottom), key=lambda b: b.left)
-    if not top or len(strips) != len(top) + 1 or len(top) != len(bottom) or contacts.empty():
-        raise draw.DrawError(f"{name}: {len(strips)} strips, {len(top)} top and {len(bottom)} bottom gate bars")
-    return Mos(cell, active, active + _region(cell, "poly").bbox(), contacts, strips, top, bottom)
 
 
 MIRROR = db.Trans(2, True, 0, 0)
@@ -277,9 +237,9 @@ def ring(cell, xs, ys, implant):
 
 def fill(cell, name, space):
     """The gaps narrower than space between the cells' own shapes on a layer, filled."""
-    drawn = _region(cell, name).merged()
+    drawn = draw.region(cell, name).merged()
     closed = drawn.sized(space // 2).sized(-(space // 2))
-    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(closed - drawn)
+    cell.shapes(cell.layout().layer(*draw.LAYERS[name])).insert(closed - drawn)
 
 
 def _reach(cells, lines):
@@ -384,8 +344,8 @@ def build(layout, design):
                              f"the kit's {DIFF_SPACE} and {POLY_SPACE} nm")
     if layout.cell(CELL) is not None:
         raise draw.DrawError(f"{CELL} is already in the layout")
-    unit = mos(layout, diode.entry(1)[0])
-    cells = {name: mos(layout, entry[0]) for name, entry in _entries(found).items()}
+    unit = draw.bare_mos(layout, diode.entry(1)[0])
+    cells = {name: draw.bare_mos(layout, entry[0]) for name, entry in _entries(found).items()}
     cell = layout.create_cell(CELL)
     pins = []
     net = Nets(cell)

@@ -3,8 +3,6 @@ both rows that shares the outer source strip of its half. All eight cells stand 
 inside one guard ring, whose crossbar between the rows keeps every diffusion within the kit's latch-up reach of a
 tap."""
 
-import dataclasses
-
 import klayout.db as db
 
 from ourgauge import area, core
@@ -90,43 +88,6 @@ def devices(design):
 
 # device cells without their own rings
 
-def _region(cell, name):
-    index = cell.layout().find_layer(*draw.LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
-@dataclasses.dataclass
-class Mos:
-    """A MOS cell drawn without a guard ring: its diffusion, the extent of its poly contacts, its source and drain
-    strips left to right and one gate bar per finger above and below the diffusion."""
-
-    cell: db.Cell
-    diff: db.Box
-    contacts: db.Box
-    strips: list
-    top: list
-    bottom: list
-
-
-def mos(layout, name):
-    cell = layout.cell(name)
-    if cell is None:
-        raise draw.DrawError(f"no device cell {name}")
-    if not _region(cell, "tap").is_empty():
-        raise draw.DrawError(f"{name}: holds a guard ring of its own")
-    diffusion = list(_region(cell, "diff").merged().each())
-    if len(diffusion) != 1:
-        raise draw.DrawError(f"{name}: {len(diffusion)} diffusions, expected one")
-    active = diffusion[0].bbox()
-    contacts = (_region(cell, "licon") - _region(cell, "diff")).bbox()
-    metal = [polygon.bbox() for polygon in _region(cell, "met1").merged().each()]
-    strips = sorted((b for b in metal if b.height() > b.width() and active.bottom <= b.center().y <= active.top),
-                    key=lambda b: b.left)
-    top = sorted((b for b in metal if b.width() >= b.height() and b.bottom >= active.top), key=lambda b: b.left)
-    bottom = sorted((b for b in metal if b.width() >= b.height() and b.top <= active.bottom), key=lambda b: b.left)
-    if not top or len(strips) != len(top) + 1 or len(top) != len(bottom) or contacts.empty():
-        raise draw.DrawError(f"{name}: {len(strips)} strips, {len(top)} top and {len(bottom)} bottom gate bars")
-    return Mos(cell, active, contacts, strips, top, bottom)
 
 
 class _Placed:
@@ -210,7 +171,7 @@ def build(layout, design):
     if GAP < DIFF_SPACE:
         raise draw.DrawError(f"{CELL}: its halves stand {GAP} nm apart, closer than the kit's {DIFF_SPACE} nm")
     half_name, dummy_name = (name for name, _, _ in devices(design))
-    half, dummy = mos(layout, half_name), mos(layout, dummy_name)
+    half, dummy = draw.bare_mos(layout, half_name), draw.bare_mos(layout, dummy_name)
     if dummy.diff.height() != half.diff.height():
         raise draw.DrawError(f"{dummy_name} is {dummy.diff.height()} nm wide, {half_name} {half.diff.height()} nm")
     if layout.cell(CELL) is not None:

@@ -18,6 +18,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "capm": (89, 44), "boundary": (235, 4),
+    "npc": (95, 20), "hvntm": (125, 20),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
@@ -383,3 +384,46 @@ def extract(gds, cell, folder):
     if not path.is_file():
         raise DrawError(f"magic wrote no {path}")
     return path.read_text()
+
+
+# device cells drawn with their guard ring off, which the dense blocks ring themselves
+
+def region(cell, name):
+    index = cell.layout().find_layer(*LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+@dataclasses.dataclass
+class BareMos:
+    """A MOS cell drawn without a guard ring: its diffusion, its extent over diffusion and poly, the extent of its
+    poly contacts, its source and drain strips left to right and one gate bar per finger above and below the
+    diffusion."""
+
+    cell: db.Cell
+    diff: db.Box
+    frame: db.Box
+    contacts: db.Box
+    strips: list
+    top: list
+    bottom: list
+
+
+def bare_mos(layout, name):
+    cell = layout.cell(name)
+    if cell is None:
+        raise DrawError(f"no device cell {name}")
+    if not region(cell, "tap").is_empty():
+        raise DrawError(f"{name}: holds a guard ring of its own")
+    diffusion = list(region(cell, "diff").merged().each())
+    if len(diffusion) != 1:
+        raise DrawError(f"{name}: {len(diffusion)} diffusions, expected one")
+    active = diffusion[0].bbox()
+    contacts = (region(cell, "licon") - region(cell, "diff")).bbox()
+    metal = [polygon.bbox() for polygon in region(cell, "met1").merged().each()]
+    strips = sorted((b for b in metal if b.height() > b.width() and active.bottom <= b.center().y <= active.top),
+                    key=lambda b: b.left)
+    top = sorted((b for b in metal if b.width() >= b.height() and b.bottom >= active.top), key=lambda b: b.left)
+    bottom = sorted((b for b in metal if b.width() >= b.height() and b.top <= active.bottom), key=lambda b: b.left)
+    if not top or len(strips) != len(top) + 1 or len(top) != len(bottom) or contacts.empty():
+        raise DrawError(f"{name}: {len(strips)} strips, {len(top)} top and {len(bottom)} bottom gate bars")
+    return BareMos(cell, active, active + region(cell, "poly").bbox(), contacts, strips, top, bottom)
