@@ -47,12 +47,6 @@ REACH = 15000
 GAP = DIFF_SPACE
 ROW_GAP = POLY_SPACE
 
-# the guard ring's tap, li and psdm are centred on its line, with contacts along it
-TAP = 290
-TAP_LI = 170
-TAP_IMPLANT = 540
-CONTACT = 170
-CONTACT_PITCH = 340
 
 # the switch's left end stands this far right of the quad's, clear of the stub at the sinks' outer strip
 SWITCH_X = 1000
@@ -168,8 +162,6 @@ def devices(design):
 # the generators' implants beside draw's layers
 
 
-
-
 MIRROR = db.Trans(2, True, 0, 0)
 TURN = db.Trans(3, False, 0, 0)
 
@@ -217,29 +209,6 @@ def _under(mos):
 def _over(placed):
     """The lowest edge of a tap above the placed cells."""
     return max(max(cell.contacts.top + CONTACT_TAP_SPACE, cell.diff.top + TAP_SPACE) for cell in placed)
-
-
-def ring(cell, xs, ys, implant):
-    """Tap bars along the lines x in xs and y in ys, each from the first line across to the last, with their li,
-    contacts and implant; no contact sits where two bars cross."""
-    half, li, cut = TAP // 2, TAP_LI // 2, CONTACT // 2
-    for bar in [db.Box(xs[0], y, xs[-1], y) for y in ys] + [db.Box(x, ys[0], x, ys[-1]) for x in xs]:
-        for name, width in (("tap", half), ("li", li), (implant, TAP_IMPLANT // 2)):
-            draw.box(cell, name, bar.left - width, bar.bottom - width, bar.right + width, bar.top + width)
-    for y in ys:
-        for x in range(xs[0] + CONTACT_PITCH, xs[-1] - CONTACT_PITCH + 1, CONTACT_PITCH):
-            draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
-    for x in xs:
-        for low, high in zip(ys, ys[1:]):
-            for y in range(low + CONTACT_PITCH, high - CONTACT_PITCH + 1, CONTACT_PITCH):
-                draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
-
-
-def fill(cell, name, space):
-    """The gaps narrower than space between the cells' own shapes on a layer, filled."""
-    drawn = draw.region(cell, name).merged()
-    closed = drawn.sized(space // 2).sized(-(space // 2))
-    cell.shapes(cell.layout().layer(*draw.LAYERS[name])).insert(closed - drawn)
 
 
 def _reach(cells, lines):
@@ -351,14 +320,14 @@ def build(layout, design):
     net = Nets(cell)
 
     # ring lines, the high-voltage implant around them on the block's left edge and on the pin band
-    edge = TAP // 2 + HVI_OVER_TAP
+    edge = draw.TAP // 2 + HVI_OVER_TAP
     left_line, bottom_line = edge, draw.PIN_BAND + edge
-    x0 = left_line + TAP // 2 + TAP_SPACE
+    x0 = left_line + draw.TAP // 2 + TAP_SPACE
     right = x0 + 4 * unit.diff.width() + 3 * GAP
 
     # kick chains along the pin edge, the lower one's drain at its right end and the upper one's at its left
     rows = {}
-    y = bottom_line + TAP // 2
+    y = bottom_line + draw.TAP // 2
     if KICK in cells:
         kick = cells[KICK]
         rows[KICK_COPY] = Placed(cell, kick, x0, y + _under(kick))
@@ -385,26 +354,26 @@ def build(layout, design):
 
     # the ring's crossbar, then the quad in two rows, with a second crossbar between them when the rows are too
     # tall for the first crossbar and the ring's top to reach across
-    lines = [bottom_line, _over(rows.values()) + TAP // 2]
-    y = lines[-1] + TAP // 2 + _under(unit)
+    lines = [bottom_line, _over(rows.values()) + draw.TAP // 2]
+    y = lines[-1] + draw.TAP // 2 + _under(unit)
     quad = {}
     for row in range(2):
         for column in range(4):
             quad[column, row] = Placed(cell, unit, x0 + column * (unit.diff.width() + GAP), y)
         y = quad[0, row].frame.top + ROW_GAP
         if row == 0 and quad[0, 0].diff.top - lines[-1] > REACH:
-            lines.append(_over(quad[column, 0] for column in range(4)) + TAP // 2)
-            y = lines[-1] + TAP // 2 + _under(unit)
-    lines.append(_over(quad[column, 1] for column in range(4)) + TAP // 2)
+            lines.append(_over(quad[column, 0] for column in range(4)) + draw.TAP // 2)
+            y = lines[-1] + draw.TAP // 2 + _under(unit)
+    lines.append(_over(quad[column, 1] for column in range(4)) + draw.TAP // 2)
     placed = [*rows.values(), *quad.values()]
-    right_line = max(cell_placed.diff.right for cell_placed in placed) + TAP_SPACE + TAP // 2
+    right_line = max(cell_placed.diff.right for cell_placed in placed) + TAP_SPACE + draw.TAP // 2
     _reach(placed, lines)
 
     # one ring on VSS and one high-voltage implant; the implants of neighbouring cells merge
-    ring(cell, [left_line, right_line], lines, "psdm")
+    draw.tap_ring(cell, [left_line, right_line], lines, "psdm")
     draw.box(cell, "hvi", left_line - edge, lines[0] - edge, right_line + edge, lines[-1] + edge)
     for name, space in (("nsdm", IMPLANT_SPACE), ("npc", NPC_SPACE), ("hvntm", HVNTM_SPACE)):
-        fill(cell, name, space)
+        draw.fill_gaps(cell, name, space)
 
     # dummies: both strips through the gate bars that face away from the channel, the outer strip on the ring
     for (column, row), placed in quad.items():

@@ -23,12 +23,6 @@ IMPLANT_SPACE = 380
 # between the diffusions of the two halves of a row
 GAP = DIFF_SPACE
 
-# the guard ring's tap, li and nsdm are centred on its line, with contacts along it
-TAP = 290
-TAP_LI = 170
-TAP_IMPLANT = 540
-CONTACT = 170
-CONTACT_PITCH = 340
 
 PIN_Y = draw.ROUTE_BAND + draw.MIN_PAD["met3"] // 2
 # the vias on the lower row's lowest met2 track keep this far above the pins' vias
@@ -89,7 +83,6 @@ def devices(design):
 # device cells without their own rings
 
 
-
 class _Placed:
     """A device cell placed in the block, its diffusion's lower left corner at (x, y) after any flip."""
 
@@ -119,30 +112,6 @@ def _margins(mos):
     """(below, above) the diffusion: the least distance from it to the edge of a tap, past the poly contacts."""
     return (max(TAP_SPACE, CONTACT_SPACE + mos.diff.bottom - mos.contacts.bottom),
             max(TAP_SPACE, CONTACT_SPACE + mos.contacts.top - mos.diff.top))
-
-
-def ring(cell, xs, ys, implant):
-    """Tap bars along the lines x in xs and y in ys, each from the first line across to the last, with their li,
-    contacts and implant; no contact sits where two bars cross."""
-    half, li, cut = TAP // 2, TAP_LI // 2, CONTACT // 2
-    for bar in [db.Box(xs[0], y, xs[-1], y) for y in ys] + [db.Box(x, ys[0], x, ys[-1]) for x in xs]:
-        for name, width in (("tap", half), ("li", li), (implant, TAP_IMPLANT // 2)):
-            draw.box(cell, name, bar.left - width, bar.bottom - width, bar.right + width, bar.top + width)
-    for y in ys:
-        for x in range(xs[0] + CONTACT_PITCH, xs[-1] - CONTACT_PITCH + 1, CONTACT_PITCH):
-            draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
-    for x in xs:
-        for low, high in zip(ys, ys[1:]):
-            for y in range(low + CONTACT_PITCH, high - CONTACT_PITCH + 1, CONTACT_PITCH):
-                draw.box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
-
-
-def fill(cell, name, space):
-    """The gaps narrower than space between the cells' own shapes on a layer, filled."""
-    index = cell.layout().layer(*draw.LAYERS[name])
-    drawn = db.Region(cell.begin_shapes_rec(index)).merged()
-    closed = drawn.sized(space // 2).sized(-(space // 2))
-    cell.shapes(index).insert(closed - drawn)
 
 
 def _reach(cells, lines):
@@ -183,27 +152,27 @@ def build(layout, design):
 
     # ring lines, the n-well around them on the block's left edge and at least on the pin band; the lower row
     # stands high enough for its lowest track to clear the pins' vias
-    edge = TAP // 2 + WELL_OVER_TAP
+    edge = draw.TAP // 2 + WELL_OVER_TAP
     below, above = (max(pair) for pair in zip(_margins(half), _margins(dummy)))
     rise = half.strips[0].center().y - half.diff.bottom - TRACK_PITCH
-    floor = max(draw.PIN_BAND + edge + TAP // 2 + below, PIN_Y + PIN_CLEAR - rise)
-    left_line, bottom_line = edge, floor - below - TAP // 2
-    left = left_line + TAP // 2 + TAP_SPACE
+    floor = max(draw.PIN_BAND + edge + draw.TAP // 2 + below, PIN_Y + PIN_CLEAR - rise)
+    left_line, bottom_line = edge, floor - below - draw.TAP // 2
+    left = left_line + draw.TAP // 2 + TAP_SPACE
 
     # B A over A B: the lower row's halves face up, the upper row is turned over to face the channel
-    lower = _row(cell, half, dummy, bottom_line + TAP // 2 + below, False, left)
-    middle_line = lower[0].diff.top + above + TAP // 2
-    upper = _row(cell, half, dummy, middle_line + TAP // 2 + above, True, left)
-    top_line = upper[0].diff.top + below + TAP // 2
-    right_line = lower[-1].diff.right + TAP_SPACE + TAP // 2
+    lower = _row(cell, half, dummy, bottom_line + draw.TAP // 2 + below, False, left)
+    middle_line = lower[0].diff.top + above + draw.TAP // 2
+    upper = _row(cell, half, dummy, middle_line + draw.TAP // 2 + above, True, left)
+    top_line = upper[0].diff.top + below + draw.TAP // 2
+    right_line = lower[-1].diff.right + TAP_SPACE + draw.TAP // 2
     rows = [list(zip(lower, (None, first, second, None))), list(zip(upper, (None, second, first, None)))]
     centre = (lower[1].diff.right + lower[2].diff.left) // 2
     lines = [bottom_line, middle_line, top_line]
     _reach(lower + upper, lines)
 
     # one n-well on the common source, one ring with a crossbar between the rows, and the psdm of each row in one
-    ring(cell, [left_line, right_line], lines, "nsdm")
-    fill(cell, "psdm", IMPLANT_SPACE)
+    draw.tap_ring(cell, [left_line, right_line], lines, "nsdm")
+    draw.fill_gaps(cell, "psdm", IMPLANT_SPACE)
     for name in ("nwell", "hvi"):
         draw.box(cell, name, left_line - edge, bottom_line - edge, right_line + edge, top_line + edge)
 

@@ -427,3 +427,35 @@ def bare_mos(layout, name):
     if not top or len(strips) != len(top) + 1 or len(top) != len(bottom) or contacts.empty():
         raise DrawError(f"{name}: {len(strips)} strips, {len(top)} top and {len(bottom)} bottom gate bars")
     return BareMos(cell, active, active + region(cell, "poly").bbox(), contacts, strips, top, bottom)
+
+
+# guard rings that the dense blocks draw around their ringless cells: tap, li and implant centred on each line,
+# with contacts along it
+TAP = 290
+TAP_LI = 170
+TAP_IMPLANT = 540
+CONTACT = 170
+CONTACT_PITCH = 340
+
+
+def tap_ring(cell, xs, ys, implant):
+    """Tap bars along the lines x in xs and y in ys, each from the first line across to the last, with their li,
+    contacts and implant; no contact sits where two bars cross."""
+    half, li, cut = TAP // 2, TAP_LI // 2, CONTACT // 2
+    for bar in [db.Box(xs[0], y, xs[-1], y) for y in ys] + [db.Box(x, ys[0], x, ys[-1]) for x in xs]:
+        for name, width in (("tap", half), ("li", li), (implant, TAP_IMPLANT // 2)):
+            box(cell, name, bar.left - width, bar.bottom - width, bar.right + width, bar.top + width)
+    for y in ys:
+        for x in range(xs[0] + CONTACT_PITCH, xs[-1] - CONTACT_PITCH + 1, CONTACT_PITCH):
+            box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
+    for x in xs:
+        for low, high in zip(ys, ys[1:]):
+            for y in range(low + CONTACT_PITCH, high - CONTACT_PITCH + 1, CONTACT_PITCH):
+                box(cell, "licon", x - cut, y - cut, x + cut, y + cut)
+
+
+def fill_gaps(cell, name, space):
+    """The gaps narrower than space between the cell's own shapes on a layer, filled."""
+    drawn = region(cell, name).merged()
+    closed = drawn.sized(space // 2).sized(-(space // 2))
+    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(closed - drawn)
